@@ -1,8 +1,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+KLAYOUT ?= klayout
+KIT := $(PDK_ROOT)/ihp-sg13g2
+BLOCKS := malgap_core malgap_amp
+GDS := $(BLOCKS:%=build/gds/%.gds)
+PLOTS := $(BLOCKS:%=doc/%_layout.png)
 
-.PHONY: all typical test pytest signoff pending clean
+.PHONY: all typical test pytest layout plots signoff pending clean
 
 all: typical
 
@@ -11,12 +16,31 @@ typical:
 	signoff sim signoff/malgap.toml iq --corner tt
 	signoff sim signoff/malgap.toml wake_pd --corner tt --at cload=20p
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# LAYOUT
+layout: $(GDS) build/extracted/malgap_core_selft0.spice
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -rd output=$@ -r $<
+
+# The core's extraction with the schematic's selft=0 on every npn13G2: with self-heating on,
+# the model's thermal node stalls the simulator at zero current (sleep) and at 150 C.
+build/extracted/malgap_core_selft0.spice: build/gds/malgap_core.gds ip/malgap_core.spice
+	signoff extract signoff/malgap_core.toml malgap_core
+	sed -E '/^X\S+ .* npn13g2 /I s/$$/ selft=0/' build/extracted/malgap_core.spice > $@
+	@test $$(grep -ciE '^X\S+ .* npn13g2 .*selft=0$$' $@) -eq 256 || { echo "error: $@ does not hold 256 npn13g2 with selft=0"; rm -f $@; exit 1; }
+
+plots: $(PLOTS)
+
+doc/%_layout.png: build/gds/%.gds layout/snapshot.py
+	$(KLAYOUT) -zz -rd input=$< -rd output=$@ -r layout/snapshot.py
+
+signoff: layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:

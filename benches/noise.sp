@@ -19,11 +19,22 @@ Iload vref 0 {iload}
 op
 let vref_op = v(vref)
 print vref_op
-if vref_op > 1.1 and vref_op < 1.3
+if vref_op > 1.164 and vref_op < 1.236
+  * every generator's density at 10 kHz, for the split by block
+  noise v(vref) Vsup dec 1 10k 10k 1
+  setplot noise1
+  set filetype=ascii
+  write noise_10k.raw
+
   noise v(vref) Vsup dec 20 10 1Meg
-  setplot noise2
   let noise_uvrms = onoise_total*1e6
   print noise_uvrms
+
+  * the part above 100 kHz
+  noise v(vref) Vsup dec 20 100k 1Meg
+  let noise_above_100k_uvrms = onoise_total*1e6
+  print noise_above_100k_uvrms
+
 end
 .endc
 .end

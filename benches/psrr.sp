@@ -19,7 +19,7 @@ Iload vref 0 {iload}
 op
 let vref_op = v(vref)
 print vref_op
-if vref_op > 1.1 and vref_op < 1.3
+if vref_op > 1.164 and vref_op < 1.236
   ac dec 20 100 10Meg
   let psrr_gain = mag(v(vref)/v(vdd))
   set wr_singlescale

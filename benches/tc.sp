@@ -16,14 +16,11 @@ Iload vref 0 {iload}
 * each point starts from a supply ramp, so none can rest in the zero-current state
 .control
 echo "temperature vref" > tc.dat
-let point = 0
-while point < 20
-  let celsius = point*10 - 40
-  option temp=$&celsius
-  tran 20n 70u
+foreach celsius -40 -20 0 20 40 60 80 100 115 125 140 150
+  option temp=$celsius
+  tran 20n 50u
   let vref_end = v(vref)[length(v(vref)) - 1]
-  echo "$&celsius $&vref_end" >> tc.dat
-  let point = point + 1
+  echo "$celsius $&vref_end" >> tc.dat
 end
 .endc
 .end

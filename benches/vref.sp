@@ -26,4 +26,10 @@ Iload vref 0 {iload}
 .meas tran va_v avg v(xdut.va) from=100u to=120u
 .meas tran vb_v avg v(xdut.vb) from=100u to=120u
 .meas tran vos_mv param='(va_v-vb_v)*1000'
+
+* room on the input pair's drains, and the starved-stage detector at rest
+.meas tran tail_v avg v(xdut.xamp.tail) from=100u to=120u
+.meas tran drain_v avg v(xdut.xamp.n0) from=100u to=120u
+.meas tran pair_vsd_v param='tail_v-drain_v'
+.meas tran starved_v avg v(xdut.xamp.starved) from=100u to=120u
 .end

@@ -18,5 +18,8 @@ tran 10n 90u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)
+meas tran lowest_vref_v min v(vref) from=20u to=90u
+meas tran lowest_va_v min v(xdut.va) from=20u to=90u
+meas tran lowest_vb_v min v(xdut.vb) from=20u to=90u
 .endc
 .end

@@ -95,3 +95,36 @@ Second review
      - MB raised from 21 to 22 units of the flat reference.
      - rows shunt_floor_mismatch (mean less 3 sigma), load_regulation_mismatch, pm_main_mismatch and
        pm_local_mismatch, 20 samples at ss_hot, 20 pF, 20 uA.
+
+Plan for the low-supply window
+------------------------------
+
+Between a supply of about 1.43 V, where the bias, MB and the follower already run, and about 1.68 V at
+ss_cold, where the first stage's tail leaves triode, the second stage runs open and VREF is pinned about
+45 mV below VDD (1.62 V on the 1 ms ramp at ss_cold). We keep VG low until the first stage carries its
+current, rather than holding the whole macro asleep with a supply monitor, so the wake-up from the 10 us
+ramp is not delayed by a release voltage.
+
+- A starved-stage detector in the amplifier compares a copy of the first stage's mirror current with a
+  replica of the tail. XMDETN (a quarter of the mirror diode, gate N0) sinks from node STARVED, XMDETP
+  (from the flat PZ, like the tail) sources into it. STARVED rises when N0's current falls below about
+  70% of its nominal 1.25 uA.
+- While STARVED is high, XMPULLVG holds OUT (VG) at VSS, so VREF sits at Vsg(MF) at I_F, 0.9 to 1.0 V,
+  and XMPARK ties N1 to N0, so N1 waits near its regulated level instead of being wound up by the VG
+  clamp. At release the Miller capacitor holds its regulated charge and OUT comes up at the loop's pace.
+- The detector also trips when VB is well above VA (VREF too high), since the pair then steers the
+  tail away from N0. It then pulls VG down, which is the loop's own direction.
+- Budget: 0.3 uA more supply current (XMDETP, 1u/9u from PZ). Release: N0's current above 70% of
+  nominal, reached at a supply of 1.65 to 1.7 V at ss_cold; the 10 us ramp passes 1.7 V at 6.3 us at
+  2.7 V. Trip margin in regulation: 30% of the first stage's current, against mismatch of the 6u/24u
+  copy and the 1u/9u replica of a few percent.
+
+The same change moves the input pair's sleep shunt: TAIL and N1 are parked at VSS in sleep instead of
+VDD, so the pair is off in sleep and the wake-up's first edge cannot drag VA and VB below ground
+through 640 um2 of gate.
+
+Third review
+------------
+
+The plan above was reviewed by reading before it was built.
+

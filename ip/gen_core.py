@@ -6,13 +6,14 @@ from pathlib import Path
 
 # UNIT SIZES
 WIDTH = 2.0           # um, every rppd in the core
-UNITS_PER_TILE = 16   # npn13G2 Nx=1 instances a tile
+UNITS_PER_TILE = 16   # npn13G2 Nx=1 instances a tile, 4 x 4
+GRID = 16             # the 12 x 12 active array and two rings around it
 SEGMENTS = {          # name: (count, length um), all in series
     "R1": (8, 77.715),
     "R2": (8, 77.715),
-    "R3": (1, 165.0),
-    "RTOP": (2, 183.23),
-    "RBOT": (14, 165.0),
+    "R3": (1, 162.0),
+    "RTOP": (2, 181.86),
+    "RBOT": (14, 173.3),
 }
 
 
@@ -20,6 +21,17 @@ def chain(lines, name, first, last, count, length):
     nodes = [first] + [f"{name.lower()}_{i}" for i in range(1, count)] + [last]
     for i in range(count):
         lines.append(f"X{name}_{i + 1} {nodes[i]} {nodes[i + 1]} VSS rppd w={WIDTH:g}u l={length:g}u")
+
+
+def rings(grid):
+    """Grid positions of the two outer rings, with True where a unit balances leakage."""
+    for row in range(grid):
+        for column in range(grid):
+            depth = min(row, column, grid - 1 - row, grid - 1 - column)
+            if depth == 0:
+                yield row, column, True
+            elif depth == 1:
+                yield row, column, (row + column) % 2 == 0
 
 
 def netlist(segments, units):
@@ -56,15 +68,20 @@ def netlist(segments, units):
             for unit in range(1, units + 1):
                 lines.append(f"X{label}_{row}{column}_{unit} {node} {node} VSS VSS npn13G2 Nx=1 selft=0")
 
-    lines += [
-        "",
-        "* WIRING",
-        "CVA VA VSS 5f     $ wire-load estimate",
-        "CVB VB VSS 5f     $ wire-load estimate",
-        "CE2 E2 VSS 10f    $ wire-load estimate, long net over eight tiles",
-        "CVTOP VTOP VSS 5f $ wire-load estimate",
-        ".ends malgap_core",
-    ]
+    lines += ["", "* LEAKAGE BALANCE AND DUMMIES",
+              "* Q2's 128 units leak eight times Q1's collector-substrate current into the substrate,",
+              "* which bends VREF up above 130 C. Units with their collector on VA, held off with base",
+              "* and emitter on VSS, add the same junctions to Q1's branch: the outer ring and every",
+              "* second unit of the inner ring, 86 in all (balance wants G/(1+G) of Q2's leakage there).",
+              "* The rest of the inner ring is dummies. With C = B = E on VA instead, the operating",
+              "* point of the whole macro did not converge at tt."]
+    for row, column, balance in rings(GRID):
+        if balance:
+            lines.append(f"XQB_{row}_{column} VA VSS VSS VSS npn13G2 Nx=1 selft=0")
+        else:
+            lines.append(f"XQD_{row}_{column} VSS VSS VSS VSS npn13G2 Nx=1 selft=0")
+
+    lines += ["", ".ends malgap_core"]
     return "\n".join(lines) + "\n"
 
 

@@ -56,6 +56,12 @@ XMN7 PZ NB VSS VSS sg13_hv_nmos w=1.71u l=8u ng=1 ad=0.581p as=0.581p pd=4.1u ps
 * PZ reference, carries the sum
 XMP5 PZ PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ PZ reference, the interface device
 
+* SUPPLY TRACKING
+* PB follows a supply step: left to lag, it lifts the PB mirrors' currents (I_F through NB, the
+* second stage's source) and VREF moved 56 mV on a 1 V/us step; 2 pF halves that again but
+* costs 3 us of wake-up, since the bias must pull PB down through it
+XCPB PB VDD cap_cmim w=26u l=26u  $ 1 pF
+
 * SLEEP SHUNTS
 XMS1 PB PDBI VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 XMS2 PZ PDBI VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active

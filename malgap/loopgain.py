@@ -11,7 +11,7 @@ from malgap import settled
 from malgap.settled import TOP, subcircuit
 
 SHUNT = "XMS"  # the output stage's shunt NMOS; its gate closes the local loop
-VREF_RANGE = (1.1, 1.3)
+VREF_RANGE = (1.164, 1.236)  # the corner band: an operating point outside it is a false one
 
 
 class LoopError(Exception):

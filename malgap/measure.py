@@ -26,8 +26,8 @@ def resolve(path):
     return path
 
 
-def read_table(path, scale, column=None):
-    """Scale vector and one array per trace from a wrdata file."""
+def read_columns(path, scale):
+    """Column names and the data of a wrdata file whose first column is the scale."""
     try:
         with open(resolve(path)) as handle:
             text = handle.read()
@@ -44,9 +44,6 @@ def read_table(path, scale, column=None):
     names = lines[0]
     if scale not in names[0].lower():
         raise MeasureError(f"{path}: first column is '{names[0]}', expected {scale}")
-    traces = [i for i, name in enumerate(names[1:], 1) if column is None or name == column]
-    if not traces:
-        raise MeasureError(f"{path}: no column {column or 'after the scale'}")
 
     rows = []
     for number, fields in enumerate(lines[1:], 2):
@@ -61,15 +58,32 @@ def read_table(path, scale, column=None):
         raise MeasureError(f"{path}: NaN or infinite value")
     if len(data) < MINIMUM_POINTS:
         raise MeasureError(f"{path}: {len(data)} points, need {MINIMUM_POINTS}")
+    return names, data
+
+
+def read_table(path, scale, column=None):
+    """Scale vector and one array per trace from a wrdata file."""
+    names, data = read_columns(path, scale)
+    traces = [i for i, name in enumerate(names[1:], 1) if column is None or name == column]
+    if not traces:
+        raise MeasureError(f"{path}: no column {column or 'after the scale'}")
     return data[:, 0], [data[:, i] for i in traces]
 
 
 # WORST CASE
 
 def worst(results, sense):
-    """Worst of each figure over traces; sense +1 when larger is worse, -1 when smaller is."""
-    return {name: (max if direction > 0 else min)(result[name] for result in results)
-            for name, direction in sense.items()}
+    """Worst of each figure over traces; sense +1 when larger is worse, -1 when smaller is,
+    0 when the larger magnitude is worse whatever its sign."""
+    return {name: PICK[direction](result[name] for result in results) for name, direction in sense.items()}
+
+
+def largest_magnitude(values):
+    # on a tie of magnitudes the positive value is taken, so the pick does not depend on the order
+    return max(values, key=lambda value: (abs(value), value))
+
+
+PICK = {+1: max, -1: min, 0: largest_magnitude}
 
 
 # TEMPERATURE COEFFICIENT
@@ -77,8 +91,10 @@ def worst(results, sense):
 TC_SENSE = {"tc_ppm": +1, "vref_min_v": -1, "vref_max_v": +1}
 
 
-def tc(temperature, vref):
-    low, high = TEMPERATURE_RANGE
+def tc(temperature, vref, high=TEMPERATURE_RANGE[1]):
+    low = TEMPERATURE_RANGE[0]
+    if not low < high <= TEMPERATURE_RANGE[1]:
+        raise MeasureError(f"upper temperature {high:g} C is outside {low:g} to {TEMPERATURE_RANGE[1]:g} C")
     if temperature.min() > low + 1e-6 or temperature.max() < high - 1e-6:
         raise MeasureError(f"sweep {temperature.min():g} to {temperature.max():g} C does not span {low:g} to {high:g} C")
     outside = (vref < VREF_WORKING_RANGE[0]) | (vref > VREF_WORKING_RANGE[1])
@@ -135,6 +151,121 @@ def settle(time, vref, start, band=0.01):
     return {"settle_us": (crossing - start) * 1e6, "peak_v": final + deviation.max()}
 
 
+# RECOVERY FROM A STEP
+
+RECOVER_SENSE = {"settle_us": +1, "low_v": -1, "high_v": +1, "deviation_mv": 0}
+BEFORE_WINDOW = 5e-6
+RECOVER_MINIMUM = 30e-6
+STIMULUS_TOLERANCE = 0.05
+STIMULUS_DELAY = 1e-6
+EDGE = 1e-12
+
+
+def window_mean(time, values, low, high, what):
+    inside = (time >= low - EDGE) & (time <= high + EDGE)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples in {what}")
+    return np.trapezoid(values[inside], time[inside]) / np.ptp(time[inside]), np.ptp(values[inside])
+
+
+def flat_reference(time, vref, low, high, what):
+    value, ripple = window_mean(time, vref, low, high, what)
+    if not VREF_FINAL_RANGE[0] <= value <= VREF_FINAL_RANGE[1]:
+        raise MeasureError(f"VREF {value:.4f} V in {what} is outside {VREF_FINAL_RANGE[0]} to {VREF_FINAL_RANGE[1]} V")
+    if ripple > FLAT_LIMIT:
+        raise MeasureError(f"VREF moves {ripple * 1e3:.2f} mV in {what}, not settled")
+    return value
+
+
+def check_stimulus(time, stimulus, start, stop, levels):
+    """The deck's own record of its stimulus must hold each stated level on its side of the step."""
+    before, after = levels
+    tolerance = STIMULUS_TOLERANCE * abs(after - before)
+    if tolerance == 0:
+        raise MeasureError("the stimulus levels are equal, so they show no step")
+    windows = ((start - BEFORE_WINDOW, start, before, "before the step"),
+               (stop - FINAL_WINDOW, stop, after, "in the final window"))
+    for low, high, level, where in windows:
+        inside = (time >= low - EDGE) & (time <= high + EDGE)
+        if not np.any(inside):
+            raise MeasureError(f"no stimulus samples {where}")
+        gaps = np.abs(stimulus[inside] - level)
+        if gaps.max() > tolerance:
+            raise MeasureError(f"the stimulus reaches {stimulus[inside][np.argmax(gaps)]:.4g} {where}, "
+                               f"expected {level:g}: the step did not happen as stated")
+    # the stated instant must be the edge's start, not a point well before it
+    past = np.nonzero((time >= start) & ((stimulus - before) / (after - before) >= 0.5))[0]
+    if len(past) == 0 or time[past[0]] - start > STIMULUS_DELAY:
+        raise MeasureError(f"the stimulus is not halfway through its step within {STIMULUS_DELAY * 1e6:g} us "
+                           f"of {start:g} s: the step did not happen as stated")
+
+
+def recover(time, vref, start, stop=None, band=0.01, stimulus=None, levels=None):
+    """Excursion from the value before a step at start, and the time back within the band of the
+    final value, taken from the last 10 us before stop (the end of the run, or the next step)."""
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"step at {start:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    if start - BEFORE_WINDOW < time[0] - EDGE:
+        raise MeasureError(f"step at {start:g} s leaves no {BEFORE_WINDOW * 1e6:g} us before it in the run")
+    if not start < stop <= time[-1] + EDGE:
+        raise MeasureError(f"stop {stop:g} s lies outside the run or before the step")
+    if stop - start < RECOVER_MINIMUM * (1 - 1e-9):
+        raise MeasureError(f"run lasts {(stop - start) * 1e6:g} us after the step, need {RECOVER_MINIMUM * 1e6:g} us")
+
+    reference = flat_reference(time, vref, start - BEFORE_WINDOW, start, "the 5 us before the step")
+    final = flat_reference(time, vref, stop - FINAL_WINDOW, stop, "the final 10 us")
+    if stimulus is not None:
+        check_stimulus(time, stimulus, start, stop, levels)
+
+    after = (time > start) & (time <= stop + EDGE)
+    t = np.concatenate(([start], time[after]))
+    v = np.concatenate(([np.interp(start, time, vref)], vref[after]))
+    swing = v - reference
+    worst_point = np.argmax(np.abs(swing))
+
+    deviation = v - final
+    limit = band * final
+    outside = np.nonzero(np.abs(deviation) > limit)[0]
+    if len(outside) == 0:
+        if stimulus is None:
+            raise MeasureError("VREF never leaves the band after the step, and no stimulus column shows that the step happened")
+        settle_us = 0.0
+    else:
+        last = outside[-1]
+        if last == len(t) - 1:
+            raise MeasureError("VREF ends outside the band")
+        edge = np.sign(deviation[last]) * limit
+        fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
+        settle_us = (t[last] + fraction * (t[last + 1] - t[last]) - start) * 1e6
+    return {"settle_us": settle_us, "low_v": v.min(), "high_v": v.max(), "deviation_mv": swing[worst_point] * 1e3}
+
+
+def measure_recover(paths, options):
+    results = []
+    for path in paths:
+        names, data = read_columns(path, "time")
+        stimulus = None
+        if options.stimulus is not None:
+            if options.levels is None:
+                raise MeasureError("a stimulus column needs its --levels before and after the step")
+            if options.stimulus not in names[1:]:
+                raise MeasureError(f"{path}: no stimulus column {options.stimulus}")
+            stimulus = data[:, names.index(options.stimulus)]
+        elif options.levels is not None:
+            raise MeasureError("--levels needs a --stimulus column")
+        traces = [i for i, name in enumerate(names[1:], 1)
+                  if name != options.stimulus and (options.column is None or name == options.column)]
+        if not traces:
+            raise MeasureError(f"{path}: no column {options.column or 'of VREF after the scale'}")
+        results += [recover(data[:, 0], data[:, i], options.start, options.stop, options.band, stimulus, options.levels)
+                    for i in traces]
+    figures = worst(results, RECOVER_SENSE)
+    return {"_".join(filter(None, (options.prefix, name))): value for name, value in figures.items()}
+
+
 # SUPPLY REJECTION
 
 PSRR_SENSE = {"psrr_db": -1}
@@ -154,19 +285,22 @@ def psrr(frequency, magnitude, at=10e3):
 # COMMAND LINE
 
 KINDS = {
-    "tc": ("temp", TC_SENSE, lambda scale, trace, options: tc(scale, trace)),
+    "tc": ("temp", TC_SENSE, lambda scale, trace, options: tc(scale, trace, options.upto)),
     "settle": ("time", SETTLE_SENSE, lambda scale, trace, options: settle(scale, trace, options.start, options.band)),
     "psrr": ("freq", PSRR_SENSE, lambda scale, trace, options: psrr(scale, trace, options.freq)),
 }
 
 
 def measure(kind, paths, options):
+    if kind == "recover":
+        return measure_recover(paths, options)
     scale_name, sense, figure = KINDS[kind]
     results = []
     for path in paths:
         scale, traces = read_table(path, scale_name, options.column)
         results += [figure(scale, trace, options) for trace in traces]
-    return worst(results, sense)
+    figures = worst(results, sense)
+    return {"_".join(filter(None, (options.prefix, name))): value for name, value in figures.items()}
 
 
 class Parser(argparse.ArgumentParser):
@@ -177,12 +311,18 @@ class Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m malgap.measure")
-    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("kind", choices=sorted([*KINDS, "recover"]))
     parser.add_argument("files", nargs="+")
     parser.add_argument("--start", type=float, default=0.0, help="reference instant in s")
     parser.add_argument("--band", type=float, default=0.01)
     parser.add_argument("--freq", type=float, default=10e3)
     parser.add_argument("--column", help="trace column name, default every column after the scale")
+    parser.add_argument("--stop", type=float, help="recover: end of the step's window in s, default the end of the run")
+    parser.add_argument("--stimulus", help="recover: column that records the step, left out of the traces")
+    parser.add_argument("--levels", type=float, nargs=2, metavar=("BEFORE", "AFTER"),
+                        help="recover: the stimulus's levels before and after the step")
+    parser.add_argument("--prefix", default="", help="a name put before each figure's name")
+    parser.add_argument("--upto", type=float, default=TEMPERATURE_RANGE[1], help="tc: upper end of the range in C")
     options = parser.parse_args(argv)
     try:
         figures = measure(options.kind, options.files, options)

@@ -73,6 +73,25 @@ def ngspice(folder, name, text):
     return log
 
 
+def block_nodesets(text):
+    """The power-up's node voltages as nodesets, for the bench's and the blocks' own nodes only.
+
+    Nodes inside a kit device (an rppd's thermal node, a cmim's inner plate, three or more
+    instance levels down) are left to the device: held by nodesets, they sent the operating
+    point of the macro with its extracted blocks to NaN at tt.
+    """
+    kept = []
+    for line in text.split("\n"):
+        match = re.match(r"\.ic\s+v\(([^)]+)\)", line)
+        if match and match[1].count(".") <= 2:
+            kept.append(".nodeset " + line[len(".ic "):])
+        elif not match and not line.startswith(".ic"):
+            kept.append(line)
+    if not any(line.startswith(".nodeset") for line in kept):
+        raise SettleError("nodeset.txt holds no node voltage")
+    return "\n".join(kept)
+
+
 def run(folder, circuit, control):
     """The small-signal run's log, after the power-up run has written its nodesets."""
     folder = Path(folder)
@@ -80,9 +99,7 @@ def run(folder, circuit, control):
     ngspice(folder, "power_up", power_up(circuit))
     if not (folder / "nodeset.txt").exists():
         raise SettleError("the power-up run wrote no node voltages")
-    nodesets, found = re.subn(r"(?m)^\.ic ", ".nodeset ", (folder / "nodeset.txt").read_text())
-    if not found:
-        raise SettleError("nodeset.txt holds no node voltage")
+    nodesets = block_nodesets((folder / "nodeset.txt").read_text())
     (folder / "nodeset.inc").write_text(nodesets)
     return ngspice(folder, "small_signal", small_signal(circuit, control))
 

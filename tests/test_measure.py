@@ -25,7 +25,7 @@ def write(path, names, columns):
 
 
 def options(**changes):
-    values = dict(start=0.0, band=0.01, freq=10e3, column=None)
+    values = dict(start=0.0, band=0.01, freq=10e3, column=None, upto=150.0, prefix="")
     values.update(changes)
     return SimpleNamespace(**values)
 
@@ -87,6 +87,36 @@ def test_tc_run_folder(tmp_path, monkeypatch):
     result = run("tc", "tc.dat", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0, result.stderr
     assert "tc_ppm = 74.648" in result.stdout
+
+
+def test_tc_up_to_125():
+    # same parabola, range cut at 125 C: minimum 1.2 - 1e-6 * 105^2 = 1.188975 V at 125 C
+    figures = measure.tc(TEMPERATURE, parabola(1e-6), high=125.0)
+    expected = (1.2 - 1.188975) / ((1.2 + 1.188975) / 2 * 165) * 1e6
+    assert figures["tc_ppm"] == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(55.939, abs=1e-3)
+    assert figures["vref_min_v"] == pytest.approx(1.188975, abs=1e-12)
+
+
+def test_tc_up_to_command_line(tmp_path):
+    path = write(tmp_path / "tc.dat", ["temp-sweep", "v(vref)"], [TEMPERATURE, parabola(1e-6)])
+    result = run("tc", path, "--upto", "125", "--prefix", "to125")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(lines) == {"to125_tc_ppm", "to125_vref_min_v", "to125_vref_max_v"}
+    assert float(lines["to125_tc_ppm"]) == pytest.approx(55.939, abs=1e-3)
+
+
+@pytest.mark.parametrize("high", [-40.0, -60.0, 175.0])
+def test_tc_upper_end_outside_range_fails(high):
+    with pytest.raises(MeasureError, match="upper temperature"):
+        measure.tc(TEMPERATURE, parabola(1e-6), high=high)
+
+
+def test_tc_sweep_short_of_upper_end_fails():
+    temperature = np.arange(-40.0, 121.0, 5.0)
+    with pytest.raises(MeasureError, match="span"):
+        measure.tc(temperature, np.full(len(temperature), 1.2), high=125.0)
 
 
 @pytest.mark.parametrize("temperature", [np.arange(-40.0, 126.0, 5.0), np.arange(-25.0, 151.0, 5.0)])

@@ -61,3 +61,15 @@ def test_run_turns_initial_conditions_into_nodesets(tmp_path, monkeypatch):
     monkeypatch.setattr(settled, "ngspice", fake)
     assert settled.run(tmp_path, "Vsup a 0 DC 1", ".control\n.endc") == "figure = 1\n"
     assert (tmp_path / "nodeset.inc").read_text() == "* Intermediate Transient Solution\n.nodeset v(vref) = 1.2\n"
+
+
+def test_nodesets_leave_out_the_kit_devices_inner_nodes():
+    text = ("* Intermediate Transient Solution\n.ic v(vref) = 1.2\n.ic v(xdut.vg) = 0.37\n"
+            ".ic v(xdut.xamp.net_15_31) = 0.04\n.ic v(xdut.xbias.xr_1.dt) = 0\n.ic v(xdut.xamp.xcmiller.1) = 0.37\n")
+    assert settled.block_nodesets(text) == ("* Intermediate Transient Solution\n.nodeset v(vref) = 1.2\n"
+                                            ".nodeset v(xdut.vg) = 0.37\n.nodeset v(xdut.xamp.net_15_31) = 0.04\n")
+
+
+def test_nodesets_of_inner_nodes_only_fail():
+    with pytest.raises(settled.SettleError, match="no node voltage"):
+        settled.block_nodesets(".ic v(xdut.xbias.xr_1.dt) = 0\n")
