@@ -126,5 +126,104 @@ through 640 um2 of gate.
 Third review
 ------------
 
-The plan above was reviewed by reading before it was built.
+The plan above was reviewed by reading before it was built. The reviewer found no serious fault and
+cleared it to be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - STARVED has no hysteresis: a supply that falls slowly through the trip level, or rests there with
+       ripple, leaves it at an intermediate voltage, where XMPULLVG forms an uncompensated second path
+       from VA and VB to VG.
+     - minor
+     - Not built: the trip lies below 1.8 V, outside the specification's supply range, and the 1 ms
+       ramp and the dips rest near it without ringing. A Schmitt stage on STARVED is left for the next
+       revision.
+     - dips bench (5 us at 1.6 and 1.4 V), slow_ramp; no slow-fall bench yet.
+   * - F2
+     - The release budget was stated from the wrong figures: release near 1.75 V at ss_cold, the 10 us
+       ramp's bias starting near 2.0 V at ss, 27 C.
+     - minor
+     - Budget restated from the runs; the leg switches, which held the pair in triode past release,
+       were removed.
+     - wakeup_ramp_ss_27c, slow_ramp_peak.
+   * - F3
+     - Netlist slips in the prototype: XMDETN's junction sizes, no wire load and no sleep state on
+       STARVED, stale comments.
+     - minor
+     - Fixed before the change landed: XMSLEEPSTARVED, sizes and comments.
+     - LVS of the drawn amplifier.
+   * - F4
+     - Gate stress: STARVED reaches VDD during every wake-up, so XMPULLVG and XMPARK see 3.6 V, and the
+       stress bench samples only settled instants.
+     - minor
+     - Stated with the other devices above 3.3 V; the stress bench is unchanged.
+     - stretch rows gate_stress_awake and gate_stress_sleep.
+
+Review of the landed circuit
+----------------------------
+
+The waveforms of the CI run were read between the instants that the rows time, and the corners'
+crossings were run. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - VREF below ground after every PD release (-0.42 V at tt, 2 pF), VB to -1.5 V: the pair, strongly
+       inverted in sleep with its tail at VDD, dragged VA and VB down at release.
+     - serious
+     - Tail and N1 parked at VSS in sleep; the leg switches removed.
+     - rows wake_pd_lowest_*, pd_pulse_lowest_*, dip_lowest_* (at least -0.1 V), wake_pd_lowest_mismatch.
+   * - L2
+     - VREF pinned near VDD while the supply crosses 1.4 to 1.7 V (1.62 V on the 1 ms ramp at ss_cold).
+     - serious
+     - Starved-stage detector (plan above); later the leg switches, which kept the pair in triode past
+       the detector's release, were removed.
+     - slow_ramp_peak; dips_peak (still missed after a dip to 1.4 V, a separate cause, on the pending list).
+   * - L3
+     - VREF rising by 4 mV from 130 to 150 C: Q2's collector-substrate leakage, eight times Q1's.
+     - serious
+     - 86 leakage-balance units on VA; R3 and the string retuned to centre the curve.
+     - tc, tc_to_125, tc_mismatch.
+   * - L4
+     - Wake-up from the 10 us ramp at ss, 27 C, 20 pF: 20.5 us.
+     - serious
+     - The detector parks N1 on N0, so the VG clamp no longer winds N1 up during start-up. The aim of
+       10 us is not reached: the bias starts near 2.0 V and the main loop then needs about 6 us.
+     - wakeup_ramp_ss_27c, wakeup_ramp_mismatch.
+   * - L5
+     - No row for load and supply steps.
+     - serious
+     - load_step and supply_step benches with their own extractor; PB bypassed to VDD for the supply
+       step. The load step's excursion misses its own 36 mV limit and is on the pending list.
+     - load_step_*, supply_step_* rows; tests/test_recover.py.
+   * - L6
+     - The input pair's drains 75 mV above saturation at ff_hot.
+     - minor
+     - Mirror 24u/24u (W/L 1): 0.35 V of VSD at ff_hot.
+     - pair_headroom (at least 0.30 V).
+   * - L7
+     - Supply current above 60 uA at the fast corners and VREF sigma 11 mV at ss_hot, without rows.
+     - minor
+     - Printed for the datasheet.
+     - stretch rows iq_every_corner and vref_sigma_ss_hot.
+   * - L8
+     - Scratch files in the root; the noise's split not printed.
+     - minor
+     - Files removed; the noise bench prints each block's share at 10 kHz and the noise above 100 kHz.
+     - noise bench; tests/test_noisesplit.py.
 

@@ -31,10 +31,10 @@ XCMILLER CZERO N1 cap_cmim w=41u l=41u  $ 2.5 pF
 
 * SLEEP
 XMSLEEPN0 N0 PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
-* N1 and TAIL sit at VSS, so the pair is off in sleep: a tail parked at VDD with the gates at
-* 0 V dragged VA and VB below ground through the pair's gate charge at release
+* N1 sits at VSS and TAIL follows the gates down through the pair, so the pair is off in sleep.
+* A tail parked at VDD dragged VA and VB below ground through the pair's gate charge at release,
+* and a tail shunt to VSS did the same on the way into sleep, while the pair still conducted.
 XMSLEEPN1 N1 PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
-XMSLEEPTAIL TAIL PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 * STARVED would float in sleep, with XMDETP and XMDETN both off
 XMSLEEPSTARVED STARVED PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 XMSLEEPPB PB PDBI VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active

@@ -21,7 +21,6 @@ DEVICES = {
     "CMILLER": ("cmim", 41, 41, 1, "CZERO N1"),
     "MSLEEPN0": ("nmos", 1, 1, 1, "N0 PDI VSS VSS"),
     "MSLEEPN1": ("nmos", 1, 1, 1, "N1 PDI VSS VSS"),
-    "MSLEEPTAIL": ("nmos", 1, 1, 1, "TAIL PDI VSS VSS"),
     "MSLEEPSTARVED": ("nmos", 1, 1, 1, "STARVED PDI VSS VSS"),
     "MSLEEPPB": ("pmos", 1, 1, 1, "PB PDBI VDD VDD"),
 }
@@ -40,7 +39,7 @@ GROUPS = {
 # bottom to top: the net of the row's well (VSS: substrate, no well), then its items, transistors first
 ROWS = [
     ("VSS", ["mirror/0", "MPARK", "MPULLVG", "MSLEEPSTARVED"]),
-    ("VSS", ["mirror/1", "MSLEEPN0", "MSLEEPN1", "MSLEEPTAIL", "MGAIN"]),
+    ("VSS", ["mirror/1", "MSLEEPN0", "MSLEEPN1", "MGAIN"]),
     ("VSS", ["RZERO"]),
     ("VDD", ["MTAIL", "MSOURCE", "MDETP", "MSLEEPPB", "CMILLER"]),
     ("TAIL", ["pair/0"]),

@@ -324,13 +324,18 @@ def main(argv=None):
     parser.add_argument("--prefix", default="", help="a name put before each figure's name")
     parser.add_argument("--upto", type=float, default=TEMPERATURE_RANGE[1], help="tc: upper end of the range in C")
     options = parser.parse_args(argv)
+    return emit(lambda: measure(options.kind, options.files, options))
+
+
+def emit(compute, digits=6):
+    """Print each figure as 'name = value', or the error; the exit code for the command line."""
     try:
-        figures = measure(options.kind, options.files, options)
+        figures = compute()
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.{digits}g}")
     return 0
 
 

@@ -3,7 +3,7 @@ import re
 import sys
 from collections import defaultdict
 
-from malgap.measure import MeasureError, resolve
+from malgap.measure import MeasureError, emit, resolve
 
 BLOCK = re.compile(r"^\w\.xdut\.(x\w+)\.")
 SUM_TOLERANCE = 0.01
@@ -86,14 +86,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m malgap.noisesplit")
     parser.add_argument("raw", help="ascii raw file of a noise run at one frequency")
     options = parser.parse_args(argv)
-    try:
-        figures = split(read_raw(options.raw))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return emit(lambda: split(read_raw(options.raw)), digits=4)
 
 
 if __name__ == "__main__":
