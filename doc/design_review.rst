@@ -186,7 +186,8 @@ crossings were run. The findings and what became of them:
      - VREF below ground after every PD release (-0.42 V at tt, 2 pF), VB to -1.5 V: the pair, strongly
        inverted in sleep with its tail at VDD, dragged VA and VB down at release.
      - serious
-     - Tail and N1 parked at VSS in sleep; the leg switches removed.
+     - N1 parked at VSS in sleep, no shunt on the tail (it follows the gates down through the pair),
+       the leg switches removed.
      - rows wake_pd_lowest_*, pd_pulse_lowest_*, dip_lowest_* (at least -0.1 V), wake_pd_lowest_mismatch.
    * - L2
      - VREF pinned near VDD while the supply crosses 1.4 to 1.7 V (1.62 V on the 1 ms ramp at ss_cold).

@@ -41,8 +41,8 @@ The amplifier takes its tail current from the flat PZ, so it is no weaker cold t
 second-stage gate as a port, which the output stage's VG clamp drives (net HOLD in the top). Lifting that gate, rather than pulling VG down, keeps the Miller capacitor charged while the
 loop is out of regulation, so VREF does not overrun when the supply ramps or returns from a dip.
 
-In sleep the amplifier's tail and both mirror nodes sit at VSS, so the input pair carries nothing and
-cannot drag VA and VB below ground when PD falls. Below a supply of about 1.7 V the bias, MB and the
+In sleep both mirror nodes sit at VSS and the amplifier's tail follows the pair's gates down, so the
+input pair carries nothing and cannot drag VA and VB below ground when PD changes. Below a supply of about 1.7 V the bias, MB and the
 follower already run while the first stage's tail has no headroom. A detector in the amplifier compares a
 copy of the mirror's current with a replica of the tail and, while the first stage is starved, holds VG
 at VSS (VREF then sits near 0.95 V) and parks N1 on N0, so nothing winds up before the loop takes over.
