@@ -60,43 +60,90 @@ collector on VA, held off, give Q1's branch the same junctions, so VREF(T) keeps
 
 ## Results
 
-The table is spec/table.md of the CI run of `signoff run signoff/malgap.toml` for this commit, copied in by hand. Every figure comes from the schematic (transistors, kit resistors and capacitors, estimated wire loads), worst case over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 150 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 150 C), with the kit's resistor, capacitor and bipolar corners. Rows marked own limit are the project's own, from its design review. The run ends SIGNOFF OPEN: two rows are missed or not measured and stand on signoff/pending with their figures, and so do the parts not built yet (the model, the layouts, the planted faults, the datasheet).
+The table is made from the report of the CI run of `signoff run signoff/malgap.toml` for this commit
+(build/signoff/malgap/report.json and the run's log), one line a row, worst case over the corners tt
+(3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 150 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V,
+150 C), with the kit's resistor, capacitor and bipolar corners. The core and the error amplifier are
+simulated from their extracted layouts (capacitance only) and the other blocks from their schematics;
+signoff labels every whole-macro figure 'on the schematic' because four blocks are still schematic. Rows
+whose name is not in the specification's table are the project's own, from its design reviews. The run
+ends SIGNOFF OPEN: every row that is missed or gives no figure stands on signoff/pending with its reason,
+and so do the parts not built yet (the model, the datasheet, the model-moving fault, the wide-metal
+spacing check, a re-run of the crossings). signoff/malgap_amp.toml and signoff/malgap_core.toml end
+SIGNOFF PASS: zero DRC errors, LVS match, and their extracted rows met. The whole of `.ci/run` took
+31 minutes on 8 cores, above the 30 minute aim.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| VREF, no load current, no mismatch: 1.200 V within 1.5% | at least 1.182, at most 1.218 | 1.1995 | V | tt | 1.1995 | 1.1995 | met on the schematic |
-| VREF, no load current, no mismatch: 1.200 V within 3% at every corner | at least 1.164, at most 1.236 | 1.2094 | V | ss_hot | 1.1927 | 1.2094 | met on the schematic |
-| temperature coefficient, box method, -40 C to 150 C, untrimmed | at most 60 | 33.031 | ppm/C | ff_cold | 22.015 | 33.031 | met on the schematic |
-| standard deviation of VREF from mismatch, untrimmed, at the typical corner | at most 12 | 8.2427 | mV | tt, sigma of 50 samples | 8.2427 | 8.2427 | met on the schematic |
-| VREF change between 0 and 20 uA sourced | at most 1 | 2.7323e-05 | mV | ss_hot | 3.1601e-06 | 2.7323e-05 | met on the schematic |
-| supply rejection at 10 kHz, with 2 and 20 pF and 0 and 20 uA of load | at least 45 | 61.884 | dB | ss_hot cload=20p iload=20u | 61.884 | 69.318 | met on the schematic |
-| from PD release to VREF within 1% of its final value | at most 20 | 11.535 | us | ss_hot cload=20p | 3.8577 | 11.535 | met on the schematic |
-| from the start of a 10 us supply ramp to VREF within 1% of its final value; the start-up is shown | at most 20 | 18.552 | us | ss_hot cload=2p | 12.288 | 18.552 | met on the schematic |
-| phase margin of the reference loop (error amplifier, output stage, core) | at least 50 | 70.153 | deg | ff_cold cload=20p iload=20u | 70.153 | 77.314 | met on the schematic |
-| phase margin of the output stage's local loop | at least 50 | 66.259 | deg | ff_cold cload=2p iload=0 | 66.259 | 85.904 | met on the schematic |
-| active supply current, no load current | at most 60 | 55.086 | uA | tt | 55.086 | 55.086 | met on the schematic |
-| VREF 100 us after a 1 ms supply ramp: the start-up leaves the zero-current state however slowly the supply rises | at least 1.164, at most 1.236 | 1.2094 | V | ss_hot | 1.1927 | 1.2094 | met on the schematic |
-| largest gap between the model's VREF and the transistors' from -40 C to 150 C, the model fitted from block runs at the same corner | at most 1.5 |  | mV |  |  |  | not measured |
-| supply current with PD high, at 3.6 V and 150 C | at most 1 | 0.017615 | uA | ff_cold temp=150 vdd=3.6 | 0.0061275 | 0.017615 | met on the schematic (stretch) |
-| integrated output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 60 | 378.91 | uVrms | ff_hot | 260.29 | 378.91 | missed on the schematic (stretch) |
-| gate of the output stage's follower, above the amplifier's output floor (own limit) | at least 0.15 | 0.30333 | V | ss_cold | 0.30333 | 0.48383 | met on the schematic |
-| current left in the output stage's shunt at 20 uA load (own limit) | at least 5 | 7.5349 | uA | ss_hot | 7.5349 | 19.122 | met on the schematic |
-| current left in the output stage's shunt at 20 uA load, mean minus 3 sigma of mismatch (own limit) | at least 5 | 6.5435 | uA | ss_hot, 3sigma of 20 samples | 6.5435 | 8.3282 | met on the schematic |
-| highest VREF after PD release (own limit: the LDOs' input rating) | at most 1.3 | 1.2094 | V | ss_hot cload=2p | 1.1927 | 1.2094 | met on the schematic |
-| highest VREF during and after a 10 us supply ramp (own limit) | at most 1.3 | 1.2094 | V | ss_hot cload=2p | 1.1927 | 1.2094 | met on the schematic |
-| highest VREF during and after a 1 ms supply ramp (own limit) | at most 1.3 | 1.6222 | V | ss_cold | 1.1941 | 1.6222 | missed on the schematic |
-| VREF back within 1% after a 5 us supply dip to 1.2 V, 2 pF, 20 uA (own limit) | at most 20 | 8.6703 | us | tt | 3.5633 | 8.6703 | met on the schematic |
-| highest VREF after a 5 us supply dip to 1.2 V, 2 pF, 20 uA (own limit) | at most 1.3 | 1.2916 | V | ff_hot | 1.1976 | 1.2916 | met on the schematic |
-| VREF back within 1% after a 0.5 us PD pulse (own limit) | at most 20 | 11.507 | us | ss_hot | 4.2386 | 11.507 | met on the schematic |
-| VREF with PD left open at power-up: the macro reads active (own limit) | at least 1.164, at most 1.236 | 1.2094 | V | ss_hot | 1.1927 | 1.2094 | met on the schematic |
-| supply current with PD left open: no crowbar in the PD input (own limit, the specification's active current) | at most 60 | 55.092 | uA | tt | 55.092 | 55.092 | met on the schematic |
-| VREF 250 us after the PD driver goes to high impedance from a high PD: the macro wakes (own limit) | at least 1.164, at most 1.236 | 1.2094 | V | ss_hot | 1.1927 | 1.2094 | met on the schematic |
-| VREF 280 us after a 2 us supply ramp with PD open and its pin charged high: the macro wakes (own limit) | at least 1.164, at most 1.236 | 1.2094 | V | ss_hot | 1.1927 | 1.2094 | met on the schematic |
-| VREF change between 0 and 20 uA sourced, every one of 20 mismatch samples (own row) | at most 1 | 3.1686e-05 | mV | ss_hot sample 6 | 2.3896e-05 | 3.1686e-05 | met on the schematic |
-| phase margin of the reference loop at 20 pF and 20 uA, every one of 20 mismatch samples (own row) | at least 50 | 76.761 | deg | ss_hot cload=20p iload=20u sample 12 | 76.761 | 77.016 | met on the schematic |
-| phase margin of the output stage's local loop at 20 pF and 20 uA, every one of 20 mismatch samples (own row) | at least 50 | 70.174 | deg | ss_hot cload=20p iload=20u sample 20 | 70.174 | 71.394 | met on the schematic |
-| largest \|VGS\| or \|VGD\| awake at 3.6 V, outside the PD input stage (the kit's rating, printed only) | at most 3.3 | 3.6 | V | tt vdd=3.6 | 3.6 | 3.6 | missed on the schematic (stretch) |
-| largest \|VGS\| or \|VGD\| asleep at 3.6 V (the kit's rating, printed only) | at most 3.3 | 3.6 | V | tt vdd=3.6 | 3.6 | 3.6 | missed on the schematic (stretch) |
+| Row | About | Worst figure, where | Status |
+|---|---|---|---|
+| vref_typical | VREF, no load current, no mismatch: 1.200 V within 1.5% | 1.200553 V (at least 1.182, at most 1.218) at tt | met |
+| vref_corners | VREF, no load current, no mismatch: 1.200 V within 3% at every corner | 1.208072 V (at least 1.164, at most 1.236) at ss_hot; 5 values from 1.1933 to 1.2081 | met |
+| tc | temperature coefficient, box method, -40 C to 150 C, untrimmed | 19.6853 ppm/C (at most 60) at ss_cold; 5 values from 8.1599 to 19.685 | met |
+| vref_sigma | standard deviation of VREF from mismatch, untrimmed, at the typical corner | 9.583981 mV (at most 12) at tt, sigma of 50 samples | met |
+| load_regulation | VREF change between 0 and 20 uA sourced | 3.14511e-05 mV (at most 1) at ss_hot; 5 values from 4.1014e-06 to 3.1451e-05 | met |
+| psrr_10k | supply rejection at 10 kHz, with 2 and 20 pF and 0 and 20 uA of load | 62.4481 dB (at least 45) at ss_hot cload=20p iload=20u; 20 values from 62.448 to 71.877 | met |
+| wakeup_pd | from PD release to VREF within 1% of its final value | 12.8508 us (at most 20) at ss_hot cload=2p; 10 values from 5.2002 to 12.851 | met |
+| wakeup_ramp | from the start of a 10 us supply ramp to VREF within 1% of its final value; the start-up is shown | 19.1097 us (at most 20) at ss_hot cload=20p; 10 values from 12.626 to 19.11 | met |
+| pm_main | phase margin of the reference loop (error amplifier, output stage, core) | 69.3824 deg (at least 50) at ff_cold cload=20p iload=20u; 30 values from 69.382 to 77.079 | met |
+| pm_local | phase margin of the output stage's local loop | 67.063 deg (at least 50) at ff_cold cload=2p iload=0; 30 values from 67.063 to 86.505 | met |
+| iq | active supply current, no load current | 55.3192 uA (at most 60) at tt | met |
+| startup_slow_ramp | VREF 100 us after a 1 ms supply ramp: the start-up leaves the zero-current state however slowly the supply rises | 1.208072 V (at least 1.164, at most 1.236) at ss_hot; 5 values from 1.1933 to 1.2081 | met |
+| model_agreement | largest gap between the model's VREF and the transistors' from -40 C to 150 C, the model fitted from block runs at the same corner | there is no [[bench]] named model yet | missed, pending |
+| vg_headroom | gate of the output stage's follower, above the amplifier's output floor (own limit) | 0.3018765 V (at least 0.15) at ss_cold; 5 values from 0.30188 to 0.48442 | met |
+| shunt_floor | current left in the output stage's shunt at 20 uA load (own limit) | 7.55409 uA (at least 5) at ss_hot; 5 values from 7.5541 to 19.179 | met |
+| shunt_floor_mismatch | current left in the output stage's shunt at 20 uA load, mean minus 3 sigma of mismatch (own limit) | 6.354715 uA (at least 5) at ss_hot, 3sigma of 20 samples; 2 values from 6.3547 to 8.5054 | met |
+| wake_pd_peak | highest VREF after PD release (own limit: the LDOs' input rating) | 1.20807 V (at most 1.3) at ss_hot cload=2p; 10 values from 1.1933 to 1.2081 | met |
+| wake_ramp_peak | highest VREF during and after a 10 us supply ramp (own limit) | 1.20807 V (at most 1.3) at ss_hot cload=2p; 10 values from 1.1933 to 1.2081 | met |
+| slow_ramp_peak | highest VREF during and after a 1 ms supply ramp (own limit) | 1.284722 V (at most 1.3) at tt; 5 values from 1.2232 to 1.2847 | met |
+| dip_settle | VREF back within 1% after a 5 us supply dip to 1.2 V, 2 pF, 20 uA (own limit) | 7.10312 us (at most 20) at ss_hot; 5 values from 4.7251 to 7.1031 | met |
+| dip_peak | highest VREF after a 5 us supply dip to 1.2 V, 2 pF, 20 uA (own limit) | 1.35471 V (at most 1.3) at ff_hot; 5 values from 1.1963 to 1.3547, 2 outside | missed, pending |
+| pd_pulse_settle | VREF back within 1% after a 0.5 us PD pulse (own limit) | 12.2201 us (at most 20) at ss_hot; 5 values from 6.7076 to 12.22 | met |
+| pd_open_vref | VREF with PD left open at power-up: the macro reads active (own limit) | 1.208072 V (at least 1.164, at most 1.236) at ss_hot; 5 values from 1.1933 to 1.2081 | met |
+| pd_open_iq | supply current with PD left open: no crowbar in the PD input (own limit, the specification's active current) | 55.3252 uA (at most 60) at tt | met |
+| pd_release_vref | VREF 250 us after the PD driver goes to high impedance from a high PD: the macro wakes (own limit) | 1.208072 V (at least 1.164, at most 1.236) at ss_hot; 5 values from 1.1933 to 1.2081 | met |
+| pd_open_high_vref | VREF 280 us after a 2 us supply ramp with PD open and its pin charged high: the macro wakes (own limit) | 1.208072 V (at least 1.164, at most 1.236) at ss_hot; 5 values from 1.1933 to 1.2081 | met |
+| load_regulation_mismatch | VREF change between 0 and 20 uA sourced, every one of 20 mismatch samples (own row) | 3.53468e-05 mV (at most 1) at ss_hot sample 14; 20 values from 2.6085e-05 to 3.5347e-05 | met |
+| pm_main_mismatch | phase margin of the reference loop at 20 pF and 20 uA, every one of 20 mismatch samples (own row) | 1 of 20 runs gave no value: at ss_hot cload=20p iload=20u sample 4, the command of bench stability exited with 1: error: the operating point's VREF is ['1.23984'], outside (1.164, 1.236) V; see build/signoff/malgap/spec/stability/ss_hot_cload_20p_iload_20u_sample_4/command.log | not measured, pending |
+| pm_local_mismatch | phase margin of the output stage's local loop at 20 pF and 20 uA, every one of 20 mismatch samples (own row) | 1 of 20 runs gave no value: at ss_hot cload=20p iload=20u sample 4, the command of bench stability exited with 1: error: the operating point's VREF is ['1.23984'], outside (1.164, 1.236) V; see build/signoff/malgap/spec/stability/ss_hot_cload_20p_iload_20u_sample_4/command.log | not measured, pending |
+| wake_pd_lowest_vref | lowest VREF after PD release (own limit: the loads' inputs and MS's drain stay out of forward bias) | -0.01296413 V (at least -0.1) at ff_cold cload=2p; 10 values from -0.012964 to -0.0010574 | met |
+| wake_pd_lowest_va | lowest VA after PD release (own limit: Q1's collector-substrate junction stays off) | -0.008442031 V (at least -0.1) at ff_cold cload=2p; 10 values from -0.008442 to -0.0061856 | met |
+| wake_pd_lowest_vb | lowest VB after PD release (own limit: Q2's collector-substrate junctions stay off) | -0.00903596 V (at least -0.1) at ff_cold cload=2p; 10 values from -0.009036 to -0.0070248 | met |
+| pd_pulse_lowest_vref | lowest VREF from PD raised while running, through a 0.5 us PD pulse and its wake-up (own limit) | -0.01942029 V (at least -0.1) at tt cload=2p; 10 values from -0.01942 to 0.0043976 | met |
+| pd_pulse_lowest_va | lowest VA through a 0.5 us PD pulse and its wake-up (own limit) | -0.02932034 V (at least -0.1) at ff_hot cload=2p; 10 values from -0.02932 to -0.0069324 | met |
+| pd_pulse_lowest_vb | lowest VB through a 0.5 us PD pulse and its wake-up (own limit) | -0.0285349 V (at least -0.1) at ff_hot cload=2p; 10 values from -0.028535 to -0.0052052 | met |
+| dip_lowest_vref | lowest VREF through a 5 us supply dip to 1.2 V and its recovery, 20 uA (own limit) | 0.680412 V (at least -0.1) at ss_cold cload=2p; 10 values from 0.68041 to 0.98419 | met |
+| dip_lowest_va | lowest VA through a 5 us supply dip to 1.2 V and its recovery (own limit) | 0.407061 V (at least -0.1) at ff_hot cload=2p; 10 values from 0.40706 to 0.66771 | met |
+| dip_lowest_vb | lowest VB through a 5 us supply dip to 1.2 V and its recovery (own limit) | 0.3897959 V (at least -0.1) at ff_hot cload=2p; 10 values from 0.3898 to 0.65049 | met |
+| dips_peak | highest VREF through 5 us supply dips to 2.1, 1.8, 1.6, 1.4, 1.0, 0.5 and 0 V, 1 us edges, 2 pF, 20 uA (own limit) | 1.479491 V (at most 1.3) at ss_hot; 5 values from 1.244 to 1.4795, 3 outside | missed, pending |
+| dips_lowest | lowest VREF through the same supply dips (own limit) | 0.0008112002 V (at least -0.1) at ff_hot; 5 values from 0.0008112 to 0.0023627 | met |
+| wakeup_ramp_ss_27c | from the start of a 10 us supply ramp to VREF within 1%, slow process, 2.7 V, 27 C, 20 pF (own row) | 16.2413 us (at most 20) at ss_cold cload=20p temp=27 | met |
+| pair_headroom | source-drain voltage of the amplifier's input pair: its saturation voltage (0.17 V at ff_hot) and 0.13 V of margin (own limit) | 0.348368 V (at least 0.3) at ff_hot; 5 values from 0.34837 to 0.74437 | met |
+| wakeup_pd_mismatch | from PD release to VREF within 1%, every one of 20 mismatch samples (own row) | 1 of 20 runs gave no value: at ss_hot cload=20p sample 4, the post of bench wake_pd exited with 1: error: final value 1.2398 V is outside 1.164 to 1.236 V; see build/signoff/malgap/spec/wake_pd/ss_hot_cload_20p_sample_4/post.log | not measured, pending |
+| wakeup_ramp_mismatch | from the start of a 10 us supply ramp to VREF within 1%, every one of 20 mismatch samples (own row) | 1 of 20 runs gave no value: at ss_hot cload=2p sample 4, the post of bench wake_ramp exited with 1: error: final value 1.2398 V is outside 1.164 to 1.236 V; see build/signoff/malgap/spec/wake_ramp/ss_hot_cload_2p_sample_4/post.log | not measured, pending |
+| wake_pd_lowest_mismatch | lowest VREF after PD release, every one of 20 mismatch samples (own row) | -0.01299106 V (at least -0.1) at ff_hot cload=2p sample 17; 20 values from -0.012991 to -0.012889 | met |
+| load_step_up_excursion | VREF's largest excursion from its value before a 0 to 20 uA load step in 100 ns (own limit) | -75.7802 mV (at least -36, at most 36) at ss_hot cload=2p; 10 values from -75.78 to -30.21, 8 outside | missed, pending |
+| load_step_up_recovery | VREF back within 1% of its final value after a 0 to 20 uA load step in 100 ns (own limit) | 0.798676 us (at most 5) at ss_hot cload=20p; 10 values from 0.31427 to 0.79868 | met |
+| load_step_down_excursion | VREF's largest excursion from its value before a 20 to 0 uA load step in 100 ns (own limit) | 72.3652 mV (at least -36, at most 36) at ss_hot cload=2p; 10 values from 29.914 to 72.365, 8 outside | missed, pending |
+| load_step_down_recovery | VREF back within 1% of its final value after a 20 to 0 uA load step in 100 ns (own limit) | 0.655388 us (at most 5) at ss_hot cload=20p; 10 values from 0.27966 to 0.65539 | met |
+| load_step_up_lowest | lowest VREF after a 0 to 20 uA load step in 100 ns (own limit: the LDOs' input rating) | 1.13229 V (at least -0.1) at ss_hot cload=2p; 10 values from 1.1323 to 1.1656 | met |
+| load_step_up_highest | highest VREF after a 0 to 20 uA load step in 100 ns (own limit: the LDOs' input rating) | 1.21865 V (at most 1.3) at ss_hot cload=20p; 10 values from 1.1992 to 1.2187 | met |
+| load_step_down_lowest | lowest VREF after a 20 to 0 uA load step in 100 ns (own limit: the LDOs' input rating) | 1.18764 V (at least -0.1) at ff_hot cload=20p; 10 values from 1.1876 to 1.2011 | met |
+| load_step_down_highest | highest VREF after a 20 to 0 uA load step in 100 ns (own limit: the LDOs' input rating) | 1.28044 V (at most 1.3) at ss_hot cload=2p; 10 values from 1.2258 to 1.2804 | met |
+| supply_step_up_excursion | VREF's largest excursion from its value before a 2.7 to 3.6 V supply step at 1 V/us (own limit) | 32.3056 mV (at least -36, at most 36) at ss_hot cload=20p iload=20u; 20 values from 22.007 to 32.306 | met |
+| supply_step_up_recovery | VREF back within 1% of its final value after a 2.7 to 3.6 V supply step at 1 V/us (own limit) | 1.64284 us (at most 10) at ss_hot cload=20p iload=0; 20 values from 1.1884 to 1.6428 | met |
+| supply_step_down_excursion | VREF's largest excursion from its value before a 3.6 to 2.7 V supply step at 1 V/us (own limit) | -35.5382 mV (at least -36, at most 36) at ss_hot cload=20p iload=20u; 20 values from -35.538 to -25.559 | met |
+| supply_step_down_recovery | VREF back within 1% of its final value after a 3.6 to 2.7 V supply step at 1 V/us (own limit) | 1.8083 us (at most 10) at ss_hot cload=20p iload=0; 20 values from 1.3585 to 1.8083 | met |
+| supply_step_up_lowest | lowest VREF after a 2.7 to 3.6 V supply step at 1 V/us (own limit: the LDOs' input rating) | 1.18379 V (at least -0.1) at ff_hot cload=20p iload=20u; 20 values from 1.1838 to 1.2015 | met |
+| supply_step_up_highest | highest VREF after a 2.7 to 3.6 V supply step at 1 V/us (own limit: the LDOs' input rating) | 1.24038 V (at most 1.3) at ss_hot cload=20p iload=20u; 20 values from 1.2179 to 1.2404 | met |
+| supply_step_down_lowest | lowest VREF after a 3.6 to 2.7 V supply step at 1 V/us (own limit: the LDOs' input rating) | 1.16359 V (at least -0.1) at ff_hot cload=20p iload=20u; 20 values from 1.1636 to 1.1792 | met |
+| supply_step_down_highest | highest VREF after a 3.6 to 2.7 V supply step at 1 V/us (own limit: the LDOs' input rating) | 1.21623 V (at most 1.3) at ss_hot cload=20p iload=20u; 20 values from 1.2021 to 1.2162 | met |
+| ipd | supply current with PD high, at 3.6 V and 150 C | 0.0190117 uA (at most 1) at ff_cold temp=150 vdd=3.6; 5 values from 0.0072184 to 0.019012 | met (stretch, printed) |
+| noise | integrated output noise from 10 Hz to 1 MHz, an estimate from .noise | 381.5122 uVrms (at most 60) at ff_hot; 5 values from 258.08 to 381.51, 5 outside | missed (stretch, printed) |
+| gate_stress_awake | largest \|VGS\| or \|VGD\| awake at 3.6 V, outside the PD input stage (the kit's rating, printed only) | 3.6 V (at most 3.3) at tt vdd=3.6; 5 values from 3.6 to 3.6, 5 outside | missed (stretch, printed) |
+| gate_stress_sleep | largest \|VGS\| or \|VGD\| asleep at 3.6 V (the kit's rating, printed only) | 3.6 V (at most 3.3) at tt vdd=3.6; 5 values from 3.6 to 3.6, 5 outside | missed (stretch, printed) |
+| tc_to_125 | temperature coefficient, box method, -40 C to 125 C, the npn13G2 model's stated range (printed) | 21.3634 ppm/C (at most 60) at ss_cold; 5 values from 9.3963 to 21.363 | met (stretch, printed) |
+| iq_every_corner | active supply current at every corner (printed for the datasheet; the specification's row is at typical) | 64.3131 uA (at most 60) at ff_hot; 5 values from 48.388 to 64.313, 2 outside | missed (stretch, printed) |
+| vref_sigma_ss_hot | standard deviation of VREF from mismatch at ss_hot (printed for the datasheet) | 12.55727 mV (at most 12) at ss_hot, sigma of 50 samples | missed (stretch, printed) |
+| tc_mismatch | temperature coefficient, mean plus 3 sigma of 20 mismatch samples (printed) | 65.41613 ppm/C (at most 60) at tt, 3sigma of 20 samples; 2 values from -22.527 to 65.416, 1 outside | missed (stretch, printed) |
 
 ## Use
 
