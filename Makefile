@@ -33,7 +33,7 @@ build/gds/%.gds: layout/%.py
 build/extracted/malgap_core_selft0.spice: build/gds/malgap_core.gds ip/malgap_core.spice
 	signoff extract signoff/malgap_core.toml malgap_core
 	sed -E '/^X\S+ .* npn13g2 /I s/$$/ selft=0/' build/extracted/malgap_core.spice > $@
-	@test $$(grep -ciE '^X\S+ .* npn13g2 .*selft=0$$' $@) -eq 256 || { echo "error: $@ does not hold 256 npn13g2 with selft=0"; rm -f $@; exit 1; }
+	@test $$(grep -ciE '^X\S+ .* npn13g2 .*selft=0$$' $@) -eq $$(grep -c ' npn13G2 ' ip/malgap_core.spice) || { echo "error: $@ does not give every npn13G2 of the schematic selft=0"; rm -f $@; exit 1; }
 
 plots: $(PLOTS)
 

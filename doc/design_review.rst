@@ -121,7 +121,7 @@ ramp is not delayed by a release voltage.
 
 The same change moves the input pair's sleep shunt: TAIL and N1 are parked at VSS in sleep instead of
 VDD, so the pair is off in sleep and the wake-up's first edge cannot drag VA and VB below ground
-through 640 um2 of gate.
+through 640 um2 of gate. (The tail's shunt was dropped later, see L1 below.)
 
 Third review
 ------------

@@ -6,8 +6,8 @@ XMTAIL TAIL PZ VDD VDD sg13_hv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=
 * multiplied by 1/beta, about 12.5
 XMINN N0 INN TAIL TAIL sg13_hv_pmos w=80u l=8u ng=1 ad=27.2p as=27.2p pd=160.68u ps=160.68u  $ 1.25 uA each, weak inversion
 XMINP N1 INP TAIL TAIL sg13_hv_pmos w=80u l=8u ng=1 ad=27.2p as=27.2p pd=160.68u ps=160.68u  $ 1.25 uA each, weak inversion
-* no leg switches: with TAIL, N0 and N1 all at VSS in sleep the pair carries nothing, and
-* switches driven from VDD starved the pair's drains below a 1.7 V supply
+* no leg switches: with N0 and N1 at VSS in sleep and the tail following the gates, the pair
+* carries nothing, and switches driven from VDD starved its drains below a 1.7 V supply
 * mirror W/L of 1 keeps its VGS low, so the pair keeps 0.35 V of VSD at ff_hot
 XMLOADA N0 N0 VSS VSS sg13_hv_nmos w=24u l=24u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u  $ 1.25 uA at about 0.2 V of overdrive
 XMLOADB N1 N0 VSS VSS sg13_hv_nmos w=24u l=24u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u  $ 1.25 uA at about 0.2 V of overdrive

@@ -26,15 +26,19 @@ def resolve(path):
     return path
 
 
-def read_columns(path, scale):
-    """Column names and the data of a wrdata file whose first column is the scale."""
+def read_text(path, kind="a text file"):
     try:
         with open(resolve(path)) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}")
     except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file")
+        raise MeasureError(f"{path}: not {kind}")
+
+
+def read_columns(path, scale):
+    """Column names and the data of a wrdata file whose first column is the scale."""
+    text = read_text(path)
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty file")
@@ -262,8 +266,7 @@ def measure_recover(paths, options):
             raise MeasureError(f"{path}: no column {options.column or 'of VREF after the scale'}")
         results += [recover(data[:, 0], data[:, i], options.start, options.stop, options.band, stimulus, options.levels)
                     for i in traces]
-    figures = worst(results, RECOVER_SENSE)
-    return {"_".join(filter(None, (options.prefix, name))): value for name, value in figures.items()}
+    return worst(results, RECOVER_SENSE)
 
 
 # SUPPLY REJECTION
@@ -293,13 +296,14 @@ KINDS = {
 
 def measure(kind, paths, options):
     if kind == "recover":
-        return measure_recover(paths, options)
-    scale_name, sense, figure = KINDS[kind]
-    results = []
-    for path in paths:
-        scale, traces = read_table(path, scale_name, options.column)
-        results += [figure(scale, trace, options) for trace in traces]
-    figures = worst(results, sense)
+        figures = measure_recover(paths, options)
+    else:
+        scale_name, sense, figure = KINDS[kind]
+        results = []
+        for path in paths:
+            scale, traces = read_table(path, scale_name, options.column)
+            results += [figure(scale, trace, options) for trace in traces]
+        figures = worst(results, sense)
     return {"_".join(filter(None, (options.prefix, name))): value for name, value in figures.items()}
 
 

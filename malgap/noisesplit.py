@@ -3,7 +3,7 @@ import re
 import sys
 from collections import defaultdict
 
-from malgap.measure import MeasureError, emit, resolve
+from malgap.measure import MeasureError, emit, read_text
 
 BLOCK = re.compile(r"^\w\.xdut\.(x\w+)\.")
 SUM_TOLERANCE = 0.01
@@ -13,13 +13,7 @@ SUM_TOLERANCE = 0.01
 
 def read_raw(path):
     """Name and value of each vector at the one point of an ascii raw file."""
-    try:
-        with open(resolve(path)) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not an ascii raw file")
+    text = read_text(path, "an ascii raw file")
     if "Variables:\n" not in text or "Values:\n" not in text:
         raise MeasureError(f"{path}: no Variables or Values section")
     head, values = text.split("Values:\n", 1)

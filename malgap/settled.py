@@ -83,10 +83,12 @@ def block_nodesets(text):
     kept = []
     for line in text.split("\n"):
         match = re.match(r"\.ic\s+v\(([^)]+)\)", line)
-        if match and match[1].count(".") <= 2:
-            kept.append(".nodeset " + line[len(".ic "):])
-        elif not match and not line.startswith(".ic"):
+        if line.startswith(".ic") and not match:
+            raise SettleError(f"nodeset.txt: unreadable line '{line.strip()}'")
+        if not match:
             kept.append(line)
+        elif match[1].count(".") <= 2:
+            kept.append(".nodeset " + line[len(".ic "):])
     if not any(line.startswith(".nodeset") for line in kept):
         raise SettleError("nodeset.txt holds no node voltage")
     return "\n".join(kept)

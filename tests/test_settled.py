@@ -73,3 +73,8 @@ def test_nodesets_leave_out_the_kit_devices_inner_nodes():
 def test_nodesets_of_inner_nodes_only_fail():
     with pytest.raises(settled.SettleError, match="no node voltage"):
         settled.block_nodesets(".ic v(xdut.xbias.xr_1.dt) = 0\n")
+
+
+def test_an_unreadable_initial_condition_fails():
+    with pytest.raises(settled.SettleError, match="unreadable"):
+        settled.block_nodesets(".ic v(vref) = 1.2\n.ic vref 1.2\n")
