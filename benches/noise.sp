@@ -29,6 +29,12 @@ if vref_op > 1.164 and vref_op < 1.236
   noise v(vref) Vsup dec 20 10 1Meg
   let noise_uvrms = onoise_total*1e6
   print noise_uvrms
+  * the output density over frequency, for the datasheet's curve; the spectrum is the
+  * plot made just before the integrated one that this run left current
+  setplot previous
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_density.dat onoise_spectrum
 
   * the part above 100 kHz
   noise v(vref) Vsup dec 20 100k 1Meg

@@ -18,6 +18,10 @@ tran 10n 90u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)
+* the start-up for the datasheet's curve, in a file of its own, since malgap.measure reads every
+* column of wake.dat as VREF: KICK, the bias loop's node that the start-up lifts, and SENSE, the
+* kick's gate, which the running bias pulls down
+wrdata startup.dat v(xdut.kick) v(xdut.xstartup.sense)
 meas tran lowest_vref_v min v(vref) from=20u to=90u
 meas tran lowest_va_v min v(xdut.va) from=20u to=90u
 meas tran lowest_vb_v min v(xdut.vb) from=20u to=90u

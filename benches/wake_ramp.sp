@@ -18,5 +18,9 @@ tran 10n 70u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)
+* the start-up for the datasheet's curve, in a file of its own, since malgap.measure reads every
+* column of wake.dat as VREF: KICK, the bias loop's node that the start-up lifts, and SENSE, the
+* kick's gate, which the running bias pulls down
+wrdata startup.dat v(xdut.kick) v(xdut.xstartup.sense)
 .endc
 .end
