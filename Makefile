@@ -7,7 +7,7 @@ BLOCKS := malgap_core malgap_amp
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PLOTS := $(BLOCKS:%=doc/%_layout.png)
 
-.PHONY: all typical test pytest layout plots signoff pending clean
+.PHONY: all typical test pytest layout plots curves curves-schematic signoff pending clean
 
 all: typical
 
@@ -39,6 +39,22 @@ plots: $(PLOTS)
 
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 	$(KLAYOUT) -zz -rd input=$< -rd output=$@ -r layout/snapshot.py
+
+# DATASHEET
+# signoff's output folder of `make signoff` (one report a configuration), and the malgap run in it
+RUNS ?= build/signoff
+RUN ?= $(RUNS)/malgap
+SCHEMATIC_RUN ?= build/curves/schematic
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+# The datasheet's curves in doc/, drawn from the data files of RUN and of the schematic tc runs;
+# starts no simulation, and fails on any missing or unreadable file
+curves:
+	$(PYTHON) -m malgap.curves --run $(RUN) --schematic $(SCHEMATIC_RUN) --out doc
+
+# VREF over temperature from the schematics at every corner, into a folder of its own
+curves-schematic:
+	signoff sim signoff/malgap.toml tc --schematic --corner $(CORNERS) --samples 0 -j 2 --out $(SCHEMATIC_RUN)
 
 signoff: layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
