@@ -7,7 +7,7 @@ BLOCKS := malgap_core malgap_amp
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PLOTS := $(BLOCKS:%=doc/%_layout.png)
 
-.PHONY: all typical test pytest layout plots curves curves-schematic signoff pending clean
+.PHONY: all typical test pytest layout plots curves curves-schematic datasheet-table signoff pending clean
 
 all: typical
 
@@ -55,6 +55,10 @@ curves:
 # VREF over temperature from the schematics at every corner, into a folder of its own
 curves-schematic:
 	signoff sim signoff/malgap.toml tc --schematic --corner $(CORNERS) --samples 0 -j 2 --out $(SCHEMATIC_RUN)
+
+# doc/figures.md, every [[spec]] row's figures from the reports in RUNS
+datasheet-table:
+	$(PYTHON) -m malgap.datasheet --runs $(RUNS) --out doc/figures.md
 
 signoff: layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -155,6 +155,9 @@ means that everything that failed is on the pending list, signoff/pending.
 make          # the macro at typical: prints VREF, the supply current and the wake-up time
 make layout   # the core's and the amplifier's GDS, and the core's extraction with selft=0 (build/)
 make plots    # the layouts' PNGs in doc/, from the GDS
+make curves-schematic  # VREF over temperature from the schematics at every corner (build/curves/schematic)
+make curves   # the datasheet's curves in doc/, from the data files of a signoff run and of curves-schematic
+make datasheet-table   # doc/figures.md, every row's figures from the reports of a signoff run
 make test     # what CI runs: pytest, make layout, signoff run on each configuration in signoff/, the pending list
 ```
 
@@ -164,7 +167,7 @@ each drawn block. The core's extracted netlist is signoff's own extraction with 
 npn13G2, as in the schematic, since the kit model's thermal node stalls the simulator at zero current and
 at 150 C (notes/core-extraction-self-heating.md).
 
-CI (.ci/run) installs numpy, scipy and pytest and runs `make test`. It needs ngspice, KLayout, the IHP
+CI (.ci/run) installs numpy, scipy, pytest and matplotlib and runs `make test`. It needs ngspice, KLayout, the IHP
 SG13G2 kit under PDK_ROOT and `signoff` on the machine.
 
 ## Layout of the repository
@@ -173,9 +176,9 @@ SG13G2 kit under PDK_ROOT and `signoff` on the machine.
 |---|---|
 | ip/ | one subcircuit a block, and the top |
 | benches/ | one ngspice deck a bench, named as the specification's figures; benches/blocks/ has block benches |
-| malgap/ | measurement code run by the benches: settling, step recovery, box TC and PSRR (measure.py), loop gain (loopgain.py), operating points for small-signal runs (settled.py), the noise's split by block (noisesplit.py), gate stress (stress.py) |
+| malgap/ | measurement code run by the benches: settling, step recovery, box TC and PSRR (measure.py), loop gain (loopgain.py), operating points for small-signal runs (settled.py), the noise's split by block (noisesplit.py), gate stress (stress.py); the datasheet's curves (curves.py) and its table of figures (datasheet.py), from the runs |
 | layout/ | one klayout.db script a drawn block, and the PNG snapshot |
 | tests/ | pytest cases; tests/cases/ holds own inputs, tests/faults/ the planted faults' patches |
 | signoff/ | the configuration, the specification's locked limits (a copy) and the pending list |
-| doc/ | the review tables and the layouts' PNGs |
+| doc/ | the review tables, the layouts' PNGs, the datasheet's curves and its generated table of figures (figures.md) |
 | notes/ | design failures met so far, each with its cause and fix |
