@@ -26,7 +26,7 @@ import matplotlib.pyplot as plt  # noqa: E402  (the back end is chosen first)
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green", "ff_hot": "tab:orange"}
 SIZE = (8, 5)  # inches, at 100 dpi: 800 x 500 pixels
 DPI = 100
 MODEL_RANGE = 125.0  # C, the top of the npn13G2 model's stated range
@@ -432,7 +432,7 @@ def main(argv=None):
         print(f"error: no figure {', '.join(unknown)}; there are {', '.join(known)}", file=sys.stderr)
         return 2
     try:
-        stamp = f"drawn by make curves at commit {commit()}"
+        stamp = f"drawn by malgap.curves (make curves) at commit {commit()}"
     except CurveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
