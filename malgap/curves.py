@@ -373,18 +373,21 @@ def model(run, stamp):
         columns = table(path, "temp", MODEL_HEADER)
         temperature = sweep(path, columns)
         transistors, fitted = columns["vref_transistors"], columns["vref_model"]
-        top.plot(temperature, transistors, "-", color=COLOURS[corner], label=f"{corner}, transistors")
-        top.plot(temperature, fitted, "--", color=COLOURS[corner], label=f"{corner}, model")
+        top.plot(temperature, transistors, "-", color=COLOURS[corner], label=corner)
+        top.plot(temperature, fitted, "--", color=COLOURS[corner])
         bottom.plot(temperature, (fitted - transistors) * 1e3, color=COLOURS[corner])
     for limit in (-MODEL_LIMIT_MV, MODEL_LIMIT_MV):
         bottom.axhline(limit, color="gray", linestyle="--", linewidth=0.8)
+    top.plot([], [], "k-", label="transistors")
+    top.plot([], [], "k--", label="model")
+    headroom(top)
     top.set_ylabel("VREF (V)")
     top.set_title("VREF over temperature: the model against the transistors")
-    top.legend(fontsize=6, ncol=2)
+    top.legend(fontsize=7, ncol=4, loc="upper left")
     bottom.set_ylabel("Model - transistors (mV)")
     bottom.set_xlabel("Temperature (C)")
-    return finish(figure, axes, (f"model bench; {run_name(run)}, transistors: {source(run)}; "
-                                 f"dashed grey: the specification's +-{MODEL_LIMIT_MV:g} mV", stamp))
+    return finish(figure, axes, (f"model bench; {run_name(run)}; transistors: {source(run)}",
+                                 f"grey dashes: the specification's +-{MODEL_LIMIT_MV:g} mV; {stamp}"))
 
 
 # COMMAND LINE
