@@ -7,7 +7,7 @@ BLOCKS := malgap_core malgap_amp
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PLOTS := $(BLOCKS:%=doc/%_layout.png)
 
-.PHONY: all typical test pytest layout plots curves curves-schematic datasheet-table signoff pending clean
+.PHONY: all typical test pytest layout plots curves curves-schematic datasheet-table model-records signoff pending clean
 
 all: typical
 
@@ -59,6 +59,15 @@ curves-schematic:
 # doc/figures.md, every [[spec]] row's figures from the reports in RUNS
 datasheet-table:
 	$(PYTHON) -m malgap.datasheet --runs $(RUNS) --out doc/figures.md
+
+# The model's mismatch records, too long for CI: VREF over temperature and supply for
+# RECORD_SAMPLES mismatch samples at tt, each from the model's block runs under that sample's draw
+RECORD_SAMPLES ?= 300
+RECORD_RUN ?= build/records
+model-records:
+	signoff sim signoff/malgap.toml model_record --corner tt --samples $(RECORD_SAMPLES) -j 4 --out $(RECORD_RUN)
+	$(PYTHON) -m malgap.records $(RECORD_RUN)/spec/model_record --plot doc/model_records.png > build/model_records.md
+	mv build/model_records.md doc/model_records.md
 
 signoff: layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
