@@ -18,7 +18,7 @@ Iload vref 0 {iload}
 echo "temperature vref" > tc.dat
 foreach celsius -40 -20 0 20 40 60 80 100 115 125 140 150
   option temp=$celsius
-  tran 20n 50u
+  tran 20n 40u
   let vref_end = v(vref)[length(v(vref)) - 1]
   echo "$celsius $&vref_end" >> tc.dat
 end
