@@ -56,9 +56,9 @@ curves:
 curves-schematic:
 	signoff sim signoff/malgap.toml tc --schematic --corner $(CORNERS) --samples 0 -j 2 --out $(SCHEMATIC_RUN)
 
-# doc/figures.md, every [[spec]] row's figures from the reports in RUNS
+# the table of every [[spec]] row in doc/datasheet.md, from the reports in RUNS
 datasheet-table:
-	$(PYTHON) -m malgap.datasheet --runs $(RUNS) --out doc/figures.md
+	$(PYTHON) -m malgap.datasheet --runs $(RUNS) --into doc/datasheet.md
 
 # The model's mismatch records, too long for CI: VREF over temperature and supply for
 # RECORD_SAMPLES mismatch samples at tt, each from the model's block runs under that sample's draw

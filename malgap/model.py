@@ -295,7 +295,7 @@ def ngspice(folder, name, text):
 
 
 def transistor_run(folder, header, netlist):
-    """The whole macro's VREF(T), from the tc deck: a supply ramp at each temperature, 50 us each."""
+    """The whole macro's VREF(T), from the tc deck: a supply ramp at each temperature, 40 us each."""
     circuit, control = settled.compose(TC_DECK.read_text(), header, netlist, {})
     ngspice(folder, "macro", f"{circuit}\n{control}\n.end\n")
     return read_tc(folder / "tc.dat")

@@ -268,3 +268,17 @@ def test_a_wildcard_check_covers_the_rows(tmp_path):
     (root / "signoff" / "pending").write_text("demo:*  the first layout\n")
     _, rows = table(root)
     assert rows["wake"][7] == "pending (1)" and rows["model_agreement"][7] == "pending (1)"
+
+
+def test_the_table_goes_between_the_markers():
+    document = "# Datasheet\n\nbefore\n" + datasheet.BEGIN + "\nold table\n" + datasheet.END + "\nafter\n"
+    spliced = datasheet.splice(document, "| a | b |\n")
+    assert spliced == "# Datasheet\n\nbefore\n" + datasheet.BEGIN + "\n\n| a | b |\n\n" + datasheet.END + "\nafter\n"
+    assert datasheet.splice(spliced, "| c |\n").count("| a | b |") == 0
+
+
+@pytest.mark.parametrize("document", ["no markers\n", datasheet.END + "\n" + datasheet.BEGIN + "\n",
+                                      datasheet.BEGIN + "\n" + datasheet.BEGIN + "\n" + datasheet.END + "\n"])
+def test_a_document_without_its_markers_fails(document):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.splice(document, "| a |\n")
