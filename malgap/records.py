@@ -69,7 +69,7 @@ def summarise(folder):
     tc = np.array([box_tc_ppm(celsius, curve) for curve in typical])
     tc_all = np.array([box_tc_ppm(celsius, sample) for sample in curves])  # the box over temperature and supply
     at_27 = np.array([np.interp(27, celsius, curve) for curve in typical])
-    line = np.max(np.abs(curves[:, :, 2] - curves[:, :, 0]), axis=1)
+    line = np.max(np.abs(curves[:, :, 2] - curves[:, :, 0]), axis=1) * 1e3  # mV
     return {"celsius": celsius, "curves": curves, "tc": tc, "tc_all": tc_all, "vref_27": at_27, "line": line}
 
 
@@ -81,15 +81,17 @@ def report(summary, source):
         "",
         f"Model records: {count} mismatch samples at tt, from `{source}`. Each sample's VREF(T) is the model's:",
         "the core's block run with its loop closed ideally, plus the noise gain times the amplifier's offset",
-        "at 2.7, 3.3 and 3.6 V, each from block runs under that sample's mismatch draw (kit mismatch sections,",
-        "seeds 1 to N). They are model figures, not whole-macro transistor runs.",
+        "at 2.7, 3.3 and 3.6 V, each from block runs under that sample's mismatch draw (the kit's mismatch",
+        "sections, signoff's fixed sample seeds). They are model figures, not whole-macro transistor runs. The",
+        "supply enters only through the amplifier's offset; the bias's and the output stage's share of the",
+        "supply's reach at DC is not in the model.",
         "",
         "| Figure | Mean | Sigma | Mean + 3 sigma | Worst |",
         "|---|---|---|---|---|",
         f"| VREF at 27 C, 3.3 V (V) | {vref.mean():.4f} | {vref.std(ddof=1) * 1e3:.2f} mV | | {vref.min():.4f} to {vref.max():.4f} |",
         f"| TC, box, -40 to 150 C, 3.3 V (ppm/C) | {tc.mean():.1f} | {tc.std(ddof=1):.1f} | {tc.mean() + 3 * tc.std(ddof=1):.1f} | {tc.max():.1f} |",
         f"| TC, box over temperature and 2.7 to 3.6 V (ppm/C) | {tc_all.mean():.1f} | {tc_all.std(ddof=1):.1f} | {tc_all.mean() + 3 * tc_all.std(ddof=1):.1f} | {tc_all.max():.1f} |",
-        f"| VREF change 2.7 to 3.6 V, worst temperature (mV) | {line.mean():.3f} | {line.std(ddof=1):.3f} | | {line.max():.3f} |",
+        f"| VREF change 2.7 to 3.6 V, worst temperature (uV) | {line.mean() * 1e3:.2f} | {line.std(ddof=1) * 1e3:.2f} | | {line.max() * 1e3:.2f} |",
         "",
         f"Samples with a box TC above the specification's {TC_LIMIT:.0f} ppm/C: {int(np.sum(tc > TC_LIMIT))} of {count} at 3.3 V,"
         f" {int(np.sum(tc_all > TC_LIMIT))} of {count} over temperature and supply.",

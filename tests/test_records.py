@@ -25,7 +25,7 @@ def test_summary_of_two_known_samples(tmp_path):
     (tmp_path / "tt").mkdir()  # the nominal run's folder is not a sample
     summary = records.summarise(tmp_path)
     assert summary["tc"] == pytest.approx([0, 0.02 / (1.2 * 190) * 1e6], abs=1e-3)
-    assert summary["line"] == pytest.approx([0, 1e-3], abs=1e-9)
+    assert summary["line"] == pytest.approx([0, 1.0], abs=1e-6)  # mV
     assert summary["vref_27"][1] == pytest.approx(1.19 + 0.02 * 67 / 190, abs=1e-7)
     assert "2 mismatch samples" in records.report(summary, "here")
 
