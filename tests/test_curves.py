@@ -107,25 +107,26 @@ def test_vref_temperature_fails_on_a_garbled_line(tmp_path):
 
 # SUPPLY REJECTION
 
-def test_psrr_in_decibels(tmp_path):
+def psrr_runs(tmp_path, column):
+    """A run folder whose psrr benches all write a supply gain of 1e-3 under the given column name."""
     run = run_folder(tmp_path)
     frequency = 10.0 ** np.arange(2, 7.01, 0.5)
     for corner in CORNERS:
         for cload in ("2p", "20p"):
             wrdata(curves.folder(run, "psrr", corner, cload=cload, iload="20u") / "psrr.dat",
-                   ["frequency", "psrr_gain"], [frequency, np.full_like(frequency, 1e-3)])
+                   ["frequency", column], [frequency, np.full_like(frequency, 1e-3)])
+    return run
+
+
+def test_psrr_in_decibels(tmp_path):
+    run = psrr_runs(tmp_path, "psrr_gain")
     figure = curves.psrr(run, STAMP)
     assert np.allclose(lines(figure)["ss_hot, 20 pF"].get_ydata(), 60.0)
     matplotlib.pyplot.close(figure)
 
 
 def test_psrr_fails_on_a_missing_column(tmp_path):
-    run = run_folder(tmp_path)
-    frequency = 10.0 ** np.arange(2, 7.01, 0.5)
-    for corner in CORNERS:
-        for cload in ("2p", "20p"):
-            wrdata(curves.folder(run, "psrr", corner, cload=cload, iload="20u") / "psrr.dat",
-                   ["frequency", "gain"], [frequency, np.full_like(frequency, 1e-3)])
+    run = psrr_runs(tmp_path, "gain")
     with pytest.raises(CurveError, match="no column psrr_gain"):
         curves.psrr(run, STAMP)
 
