@@ -103,6 +103,13 @@ each drawn block. The core's extracted netlist is signoff's own extraction with 
 npn13G2, as in the schematic, since the kit model's thermal node stalls the simulator at zero current and
 at 150 C (notes/core-extraction-self-heating.md).
 
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy and whose row must then fail:
+the output follower's well tied to VDD (caught by vg_headroom), the bias's PB capacitor typed ten times too
+large (caught by wakeup_pd at ss_hot; it also moves the model's start-up delay, from 3.1 to 25.5 us at
+ss_hot in a `signoff sim` of the model bench on the patched tree), the Miller capacitor's bottom plate
+cut off by a short via stack and the core's balance units' collector strap drawn over their base (both
+caught by LVS in their block's configuration).
+
 CI (.ci/run) installs numpy, scipy, pytest and matplotlib and runs `make test`. It needs ngspice, KLayout, the IHP
 SG13G2 kit under PDK_ROOT and `signoff` on the machine.
 
