@@ -17,9 +17,10 @@ The blocks' runs (benches/model/*.sp and a resistor run typed from the core's sc
 run's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the whole macro's VREF(T) comes from the tc
 deck run in the same folder, and the figure err_mv is the largest gap between the two from -40 to 150 C.
 
-Output noise: the amplifier's input noise times N and the core's own noise, both inside the main loop
-T(f) = A(f)/N (A: the amplifier's open-loop gain), so that S_out = (N^2 S_amp + S_core) |T/(1+T)|^2,
-integrated from 10 Hz to 1 MHz. The output stage's and the bias's noise are left out.
+Output noise: the amplifier's input noise and the core's own noise between VA and VB (with VREF held),
+both times N inside the main loop T(f) = A(f)/N (A: the amplifier's open-loop gain), so that
+S_out = N^2 (S_amp + S_core) |T/(1+T)|^2, integrated from 10 Hz to 1 MHz. The output stage's and the
+bias's noise are left out.
 
 Wake-up: the start-up's delay (the bias block's PZ current within 10% of its final value) plus the main
 loop's settling to 1% from its crossover, ln(100)/(2 pi f_c). The output's slewing (MB's current into
@@ -28,7 +29,6 @@ loop's settling to 1% from its crossover, ln(100)/(2 pi f_c). The output's slewi
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -272,26 +272,26 @@ def mismatch_values(folder, name, header, netlist, probe, at_celsius=None, count
         sweep = f"dc temp -40 {span - 40:.3f} {span / np.ceil(span / 5):.6f}"
     values = []
     run = name.replace(".sp", "_mismatch")
+    drawn = folder / "header_mismatch.spice"
+    text = deck_text(operating_point((BENCHES / name).read_text(), probe, sweep), name, drawn, netlist)
     for seed in range(1, count + 1):
-        drawn = folder / "header_mismatch.spice"
         drawn.write_text(mismatch_header(header, seed))
         (folder / "probe.dat").unlink(missing_ok=True)
-        ngspice(folder, run, deck_text(operating_point((BENCHES / name).read_text(), probe, sweep), name, drawn, netlist))
+        ngspice(folder, run, text)
         scale, (value,) = read_columns(folder / "probe.dat", ["probe"], least=1)
         values.append(float(value[0]) if sweep is None else float(np.interp(at_celsius, scale, value)))
     return np.array(values)
 
 
+# a singular matrix in a block run means a false or failed operating point, even where ngspice goes on
+TROUBLE = settled.TROUBLE + r"|.*singular matrix"
+
+
 def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    trouble = [line for line in log.split("\n")
-               if re.match(r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted|.*singular matrix", line)]
-    if done.returncode or trouble:
-        raise ModelError(f"ngspice {name}.sp: {(trouble or [f'exit code {done.returncode}'])[0].strip()}; see {name}.log")
-    return log
+    try:
+        return settled.ngspice(folder, name, text, TROUBLE)
+    except settled.SettleError as error:
+        raise ModelError(str(error)) from None
 
 
 def transistor_run(folder, header, netlist):
@@ -487,14 +487,15 @@ def record():
         if not np.allclose(kelvin_amp, kelvin) or np.any(np.abs(offset) > 0.05):
             raise ModelError(f"the amplifier's run at {vdd} V left its working state")
         curves[vdd] = core + fit(kelvin, noise_gain * offset)
+    volts = {vdd: curve(curves[vdd], kelvin) for vdd in SUPPLIES}
     with open(folder / "record.dat", "w") as out:
         out.write("temperature " + " ".join(f"vref_{vdd}" for vdd in SUPPLIES) + "\n")
         for number, t in enumerate(kelvin):
-            out.write(f"{t - KELVIN:.1f} " + " ".join(f"{curve(curves[vdd], kelvin)[number]:.7f}" for vdd in SUPPLIES) + "\n")
+            out.write(f"{t - KELVIN:.1f} " + " ".join(f"{volts[vdd][number]:.7f}" for vdd in SUPPLIES) + "\n")
     typical = curves[3.3]
     print(f"record_vref_v = {float(curve(typical, 300.15)[0]):.7g}")
     print(f"record_tc_ppm = {box_tc_ppm(typical, kelvin):.7g}")
-    line = np.abs(curve(curves[3.6], kelvin) - curve(curves[2.7], kelvin))
+    line = np.abs(volts[3.6] - volts[2.7])
     print(f"record_line_mv = {float(line.max()) * 1e3:.7g}")
 
 

@@ -62,12 +62,17 @@ def small_signal(circuit, control):
     return f"{circuit}\n.include nodeset.inc\n{control}\n.end\n"
 
 
-def ngspice(folder, name, text):
+TROUBLE = r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted"
+
+
+def ngspice(folder, name, text, trouble_pattern=TROUBLE):
+    """Runs name.sp in folder and returns its log; a non-zero exit or a log line that matches
+    trouble_pattern fails the run."""
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    trouble = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    trouble = [line for line in log.split("\n") if re.match(trouble_pattern, line)]
     if done.returncode or trouble:
         raise SettleError(f"ngspice {name}.sp: {(trouble or [f'exit code {done.returncode}'])[0].strip()}; see {name}.log")
     return log
