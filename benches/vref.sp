@@ -31,5 +31,5 @@ Iload vref 0 {iload}
 .meas tran tail_v avg v(xdut.xamp.tail) from=60u to=70u
 .meas tran drain_v avg v(xdut.xamp.n0) from=60u to=70u
 .meas tran pair_vsd_v param='tail_v-drain_v'
-.meas tran starved_v avg v(xdut.xamp.starved) from=60u to=70u
+.meas tran starved_v avg v(xdut.starved) from=60u to=70u
 .end

@@ -9,7 +9,7 @@
 xpdbuf PD PDI PDBI VDD VSS malgap_pdbuf
 xstartup KICK PB NB PDI PDBI VDD VSS malgap_startup
 xbias PB NB PZ KICK PDI PDBI VDD VSS malgap_bias
-xamp VA VB VG HOLD PB NB PZ PDI PDBI VDD VSS malgap_amp
+xamp VA VB VG HOLD PB NB PZ PDI PDBI VDD VSS STARVED malgap_amp
 xout VG HOLD VREF PB NB PZ PDI PDBI VDD VSS malgap_out
 xcore VREF VA VB VSS malgap_core
 .ends malgap

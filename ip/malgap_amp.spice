@@ -1,4 +1,4 @@
-.subckt malgap_amp INP INN OUT N1 PB NB PZ PDI PDBI VDD VSS
+.subckt malgap_amp INP INN OUT N1 PB NB PZ PDI PDBI VDD VSS STARVED
 
 * INPUT STAGE
 XMTAIL TAIL PZ VDD VDD sg13_hv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ 2.5 uA from the flat PZ, so the first stage is not weakest when cold

@@ -46,7 +46,7 @@ ROWS = [
     ("TAIL", ["pair/1"]),
 ]
 
-PORTS = "INP INN OUT N1 PB NB PZ PDI PDBI VDD VSS".split()
+PORTS = "INP INN OUT N1 PB NB PZ PDI PDBI VDD VSS STARVED".split()
 SCHEMATIC = "ip/malgap_amp.spice"
 
 # RULES AND PITCHES (um)

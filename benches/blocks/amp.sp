@@ -25,7 +25,7 @@ RCM cm inp 10k
 
 * FOLLOWER CONNECTION
 * closed at DC by RFB, open above a fraction of a nanohertz through CFB
-XDUT inp inn out n1 pb nb pz pdi pdbi vdd 0 malgap_amp
+XDUT inp inn out n1 pb nb pz pdi pdbi vdd 0 starved malgap_amp
 RFB out inn 1G
 CFB inn 0 1
 

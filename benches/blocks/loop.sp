@@ -25,7 +25,7 @@ IPZ pz 0 2u
 XPZ pz pz vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * LOOP BROKEN BETWEEN AMP AND FOLLOWER GATE
-xamp va vb vgamp hold pb nb pdi pdbi vdd 0 malgap_amp
+xamp va vb vgamp hold pb nb pz pdi pdbi vdd 0 starved malgap_amp
 VPROBE vgamp vg DC 0 AC 1
 IPROBE 0 vg DC 0 AC 0
 xout vg hold vref pb nb pz pdi pdbi vdd 0 malgap_out

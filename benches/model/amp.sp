@@ -28,7 +28,7 @@ VAC base inp DC 0 AC 1
 
 * FOLLOWER CONNECTION
 * closed at DC by RFB, open above a fraction of a nanohertz through CFB (test fixture)
-XDUT inp inn out n1 pb nb pz pdi pdbi vdd 0 malgap_amp
+XDUT inp inn out n1 pb nb pz pdi pdbi vdd 0 starved malgap_amp
 RFB out inn 1G
 CFB inn 0 1
 
