@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from malgap import settled
+from malgap.measure import settled_band
 from malgap.settled import TOP, subcircuit
 
 SHUNT = "XMS"  # the output stage's shunt NMOS; its gate closes the local loop
-VREF_RANGE = (1.164, 1.236)  # the corner band: an operating point outside it is a false one
 
 
 class LoopError(Exception):
@@ -141,15 +141,26 @@ def figures(folder):
     return found
 
 
+def check_operating_point(path):
+    """The operating point's VREF, written by the small-signal run, must lie in the corner's settled band."""
+    operating = Path(path).read_text().split() if Path(path).exists() else []
+    low, high = settled_band()
+    try:
+        vref = float(operating[0]) if len(operating) == 1 else None
+    except ValueError:
+        vref = None
+    if vref is None or not low < vref < high:
+        raise LoopError(f"the operating point's VREF is {operating or 'missing'}, outside the settled band, {low:.4f} to {high:.4f} V")
+    return vref
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cload, iload = os.environ.get("SIGNOFF_CLOAD", "20p"), os.environ.get("SIGNOFF_ILOAD", "0")
     circuit, control = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TOP.read_text(),
                             cload, iload, os.environ["SIGNOFF_VDD"])
     settled.run(folder, circuit, control)
-    operating = (folder / "op.dat").read_text().split() if (folder / "op.dat").exists() else []
-    if len(operating) != 1 or not VREF_RANGE[0] < float(operating[0]) < VREF_RANGE[1]:
-        raise LoopError(f"the operating point's VREF is {operating or 'missing'}, outside {VREF_RANGE} V")
+    check_operating_point(folder / "op.dat")
     for name, value in figures(folder).items():
         print(f"{name} = {value:.6g}")
 

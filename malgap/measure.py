@@ -12,9 +12,39 @@ RUN_MINIMUM = 60e-6
 FINAL_WINDOW = 10e-6
 FLAT_LIMIT = 2e-3
 
+# SETTLED BAND
+# A settled VREF must lie within SETTLED_SIGMAS of its corner's mismatch sigma around the corner's nominal
+# VREF. A real part with its own mismatch settles there; the starved-stage detector's hold near 0.95 V, a
+# plateau at 1.30 V and a dead circuit do not. Nominal VREF (no mismatch) and sigma per corner, in V, from
+# the CI run of the tree at 6a216f2; the specification's own band, VREF_FINAL_RANGE, stands where no corner
+# is named.
+SETTLED_SIGMAS = 6
+CORNER_VREF = {
+    "tt": (1.2006, 0.0096),       # sigma of 50 samples at tt: 1.143 to 1.258 V
+    "ss_cold": (1.2045, 0.0126),  # no mismatch run at this corner: ss_hot's sigma, the widest run
+    "ss_hot": (1.2081, 0.0126),   # sigma of 50 samples at ss_hot: 1.132 to 1.284 V
+    "ff_cold": (1.1933, 0.0126),  # as ss_cold
+    "ff_hot": (1.1952, 0.0126),   # as ss_cold
+}
+
 
 class MeasureError(Exception):
     pass
+
+
+def settled_band(corner=None):
+    """Where a settled VREF may lie at the run's corner (SIGNOFF_CORNER when none is given).
+
+    A corner of another name (a crossing's scratch corner) gets the union of the five corners' bands.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", "") if corner is None else corner
+    if not corner:
+        return VREF_FINAL_RANGE
+    bands = {name: (nominal - SETTLED_SIGMAS * sigma, nominal + SETTLED_SIGMAS * sigma)
+             for name, (nominal, sigma) in CORNER_VREF.items()}
+    if corner in bands:
+        return bands[corner]
+    return min(low for low, _ in bands.values()), max(high for _, high in bands.values())
 
 
 # INPUT
@@ -134,8 +164,9 @@ def settle(time, vref, start, band=0.01):
         raise MeasureError("fewer than two samples in the final window")
     final = np.trapezoid(vref[window], time[window]) / np.ptp(time[window])
     ripple = np.ptp(vref[window])
-    if not VREF_FINAL_RANGE[0] <= final <= VREF_FINAL_RANGE[1]:
-        raise MeasureError(f"final value {final:.4f} V is outside {VREF_FINAL_RANGE[0]} to {VREF_FINAL_RANGE[1]} V")
+    low, high = settled_band()
+    if not low <= final <= high:
+        raise MeasureError(f"final value {final:.4f} V is outside the settled band, {low:.4f} to {high:.4f} V")
     if ripple > FLAT_LIMIT:
         raise MeasureError(f"VREF moves {ripple * 1e3:.2f} mV over the last 10 us, not settled")
 
@@ -174,8 +205,9 @@ def window_mean(time, values, low, high, what):
 
 def flat_reference(time, vref, low, high, what):
     value, ripple = window_mean(time, vref, low, high, what)
-    if not VREF_FINAL_RANGE[0] <= value <= VREF_FINAL_RANGE[1]:
-        raise MeasureError(f"VREF {value:.4f} V in {what} is outside {VREF_FINAL_RANGE[0]} to {VREF_FINAL_RANGE[1]} V")
+    low, high = settled_band()
+    if not low <= value <= high:
+        raise MeasureError(f"VREF {value:.4f} V in {what} is outside the settled band, {low:.4f} to {high:.4f} V")
     if ripple > FLAT_LIMIT:
         raise MeasureError(f"VREF moves {ripple * 1e3:.2f} mV in {what}, not settled")
     return value

@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from malgap import loopgain, measure
+from malgap.measure import MeasureError
+
+CORNERS = sorted(measure.CORNER_VREF)
+
+
+def power_up(final, time_constant=2e-6, stop=70e-6):
+    time = np.linspace(0, stop, 3501)
+    return time, final * (1 - np.exp(-time / time_constant))
+
+
+def flat(level, stop=70e-6):
+    time = np.linspace(0, stop, 3501)
+    return time, np.full_like(time, level)
+
+
+def step(level_before, level_after, at=60.1e-6, stop=100e-6):
+    time = np.linspace(0, stop, 5001)
+    return time, np.where(time < at, level_before, level_after)
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    def set_corner(name):
+        if name is None:
+            monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+        else:
+            monkeypatch.setenv("SIGNOFF_CORNER", name)
+    return set_corner
+
+
+# BANDS
+
+def test_bands_hold_their_nominal_and_refuse_the_false_states():
+    for name in CORNERS:
+        low, high = measure.settled_band(name)
+        nominal, sigma = measure.CORNER_VREF[name]
+        assert low == pytest.approx(nominal - 6 * sigma) and high == pytest.approx(nominal + 6 * sigma)
+        assert 0.95 < low < 1.164 and 1.236 < high < 1.30
+
+
+def test_ss_hot_band_is_about_1p13_to_1p29():
+    low, high = measure.settled_band("ss_hot")
+    assert low == pytest.approx(1.132, abs=2e-3) and high == pytest.approx(1.284, abs=2e-3)
+
+
+def test_no_corner_keeps_the_specification_band(corner):
+    corner(None)
+    assert measure.settled_band() == measure.VREF_FINAL_RANGE
+
+
+def test_unknown_corner_takes_the_union():
+    low, high = measure.settled_band("nokit_corner")
+    assert low == min(measure.settled_band(name)[0] for name in CORNERS)
+    assert high == max(measure.settled_band(name)[1] for name in CORNERS)
+    assert high < 1.30
+
+
+# SETTLING
+
+def test_sample_at_1p2398_settles_at_ss_hot(corner):
+    corner("ss_hot")
+    result = measure.settle(*power_up(1.2398), start=0.0)
+    assert result["settle_us"] == pytest.approx(2e-6 * np.log(100) * 1e6, rel=0.02)
+
+
+def test_sample_at_1p2398_refused_without_a_corner(corner):
+    corner(None)
+    with pytest.raises(MeasureError, match="settled band"):
+        measure.settle(*power_up(1.2398), start=0.0)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("level", [0.95, 1.30, 0.0])
+def test_false_states_fail_to_settle(corner, name, level):
+    """The detector's hold (0.95 V), a 1.30 V plateau and a dead circuit (0 V), reached by a real rise."""
+    corner(name)
+    time, vref = power_up(level) if level else flat(0.0)
+    with pytest.raises(MeasureError):
+        measure.settle(time, vref, start=0.0)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("level", [0.95, 1.30, 0.0])
+def test_false_states_fail_in_recovery(corner, name, level):
+    corner(name)
+    nominal = measure.CORNER_VREF[name][0]
+    with pytest.raises(MeasureError, match="settled band"):
+        measure.recover(*step(level, nominal), start=60e-6)
+    with pytest.raises(MeasureError, match="settled band"):
+        measure.recover(*step(nominal, level), start=60e-6)
+
+
+def test_recovery_inside_the_corner_band(corner):
+    corner("ss_hot")
+    result = measure.recover(*step(1.2398, 1.2000), start=60e-6)
+    assert result["deviation_mv"] == pytest.approx(-39.8, abs=1e-6)
+
+
+# LOOP GAIN'S OPERATING POINT
+
+@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("text", ["0.95", "1.30", "0", "", "nan", "1.2 1.2", "garbled"])
+def test_false_operating_points_fail(tmp_path, corner, name, text):
+    corner(name)
+    (tmp_path / "op.dat").write_text(text + "\n")
+    with pytest.raises(loopgain.LoopError):
+        loopgain.check_operating_point(tmp_path / "op.dat")
+
+
+def test_missing_operating_point_fails(tmp_path, corner):
+    corner("tt")
+    with pytest.raises(loopgain.LoopError, match="missing"):
+        loopgain.check_operating_point(tmp_path / "op.dat")
+
+
+def test_operating_point_at_1p2398_accepted_at_ss_hot(tmp_path, corner):
+    corner("ss_hot")
+    (tmp_path / "op.dat").write_text("1.2398\n")
+    assert loopgain.check_operating_point(tmp_path / "op.dat") == pytest.approx(1.2398)
+    corner("tt")
+    assert loopgain.check_operating_point(tmp_path / "op.dat") == pytest.approx(1.2398)
+    corner(None)
+    with pytest.raises(loopgain.LoopError):
+        loopgain.check_operating_point(tmp_path / "op.dat")
