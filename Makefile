@@ -14,7 +14,7 @@ all: typical
 typical:
 	signoff sim signoff/malgap.toml vref --corner tt --samples 0
 	signoff sim signoff/malgap.toml iq --corner tt
-	signoff sim signoff/malgap.toml wake_pd --corner tt --at cload=20p
+	signoff sim signoff/malgap.toml wake_pd --corner tt --at cload=20p --samples 0
 
 test: pytest layout signoff pending
 
@@ -56,9 +56,9 @@ curves:
 curves-schematic:
 	signoff sim signoff/malgap.toml tc --schematic --corner $(CORNERS) --samples 0 -j 2 --out $(SCHEMATIC_RUN)
 
-# the table of every [[spec]] row in doc/datasheet.md, from the reports in RUNS
+# the table of every [[spec]] row in doc/datasheet.md and of the binding rows in README.md, from the reports in RUNS
 datasheet-table:
-	$(PYTHON) -m malgap.datasheet --runs $(RUNS) --into doc/datasheet.md
+	$(PYTHON) -m malgap.datasheet --runs $(RUNS) --into doc/datasheet.md --binding-into README.md
 
 # The model's mismatch records, too long for CI: VREF over temperature and supply for
 # RECORD_SAMPLES mismatch samples at tt, each from the model's block runs under that sample's draw
