@@ -17,7 +17,7 @@ Rload vref 0 60k
 
 * settling counts from the start of the supply's return
 .control
-tran 100n 110u
+tran 10n 110u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)

@@ -19,7 +19,7 @@ Rload vref 0 60k
 
 * highest VREF after each dip, and VREF over the last 5 us before the next
 .control
-tran 100n 389u
+tran 20n 389u
 meas tran peak_21_v max v(vref) from=60u to=107u
 meas tran back_21_v avg v(vref) from=102u to=107u
 meas tran peak_18_v max v(vref) from=107u to=154u

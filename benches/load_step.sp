@@ -17,7 +17,7 @@ Iload load 0 PWL(0 0 60u 0 60.1u 20u 100u 20u 100.1u 0)
 
 * the load current is written beside VREF to show that each step happened
 .control
-tran 100n 150u
+tran 50n 150u
 set wr_singlescale
 set wr_vecnames
 wrdata load_step.dat v(vref) i(vload)

@@ -18,7 +18,7 @@ Iload vref 0 {iload}
 
 * the supply pin is written beside VREF to show that each step happened
 .control
-tran 100n 150u
+tran 50n 150u
 set wr_singlescale
 set wr_vecnames
 wrdata supply_step.dat v(vref) v(vdd)

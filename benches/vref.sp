@@ -13,7 +13,7 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
-.tran 200n 70u
+.tran 50n 70u
 .meas tran vref_v avg v(vref) from=60u to=70u
 .meas tran vref_mv param='vref_v*1000'
 

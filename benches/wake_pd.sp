@@ -14,7 +14,7 @@ Cload vref 0 {cload}
 Iload vref 0 {iload}
 
 .control
-tran 100n 90u
+tran 50n 90u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)

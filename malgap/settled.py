@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "malgap.spice"
-POWER_UP = "tran 200n 60u"
+POWER_UP = "tran 50n 60u"
 RAMP = "PWL(0 0 10u {vdd})"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 

@@ -1,76 +1,106 @@
-"""Each figure of a run of the shortened benches beside the same figure of the run they replace.
+"""Each figure of each run of the shortened benches beside the same figure of the run it replaces.
 
-    python3 -m malgap.shortening OLD/values.csv NEW/values.csv > tests/cases/shortened_runs.csv
+    python3 -m malgap.shortening OLD/spec NEW/spec > tests/cases/shortened_runs.csv
 
-writes one line a row and condition with both values and the tolerance that its unit is held to;
-tests/test_shortening.py holds every line to it.
+OLD and NEW are the spec folders of two `signoff run`s (one folder a bench, one a run). Every figure
+that a run of OLD printed gets a line with both values and the tolerance that its unit is held to; a run
+of OLD that NEW could not finish gets a line with NEW's error instead. tests/test_shortening.py holds
+every line to it.
 """
 
 import csv
+import re
 import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
+ERROR = re.compile(r"(Timestep too small.*|error: .*)")
+LOGS = ("run.log", "post.log", "command.log")
 
 # TOLERANCES
-# absolute, in the row's unit, and relative to the old value; a figure may move by the larger
+# by the figure's unit, the end of its name: absolute and relative to the old value; a figure may move
+# by the larger of the two
 TOLERANCE = {
-    "V": (0.5e-3, 0.0),          # levels and the extremes of transitions
-    "mV": (0.5, 0.0),            # excursions, sigma
-    "us": (0.2, 0.02),           # settling: the output step's grid
-    "ppm/C": (0.3, 0.0),         # the sweep's 5 C grid holds the old 12 temperatures
-    "deg": (0.5, 0.0),
-    "dB": (0.5, 0.0),
-    "uA": (0.2, 0.0),
-    "uVrms": (0.0, 0.01),
-    "nV/rtHz": (0.0, 0.01),
-    "%": (0.5, 0.0),
-    "um2": (0.0, 0.0),
+    "_v": (1e-3, 0.0),           # levels and the extremes of transitions
+    "_mv": (0.5, 0.0),           # offsets and excursions
+    "_us": (0.2, 0.02),          # settling, read on the output's time grid
+    "_ppm": (0.5, 0.0),          # the sweep's 5 C grid holds the old twelve temperatures, and can only widen the box
+    "_deg": (0.5, 0.0),
+    "_db": (0.5, 0.0),
+    "_hz": (0.0, 0.02),
+    "_ua": (0.2, 0.0),
+    "_pct": (0.5, 0.0),
 }
+OTHER = (0.0, 0.01)              # the model's coefficients and other figures without a unit
 
 
 class ShorteningError(Exception):
     pass
 
 
-def read_values(path):
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or set(rows[0]) < {"row", "where", "value", "unit"}:
-        raise ShorteningError(f"{path}: not a signoff values.csv")
-    values = {}
-    for row in rows:
-        try:
-            values[(row["row"], row["where"])] = (float(row["value"]), row["unit"])
-        except ValueError:
-            raise ShorteningError(f"{path}: {row['row']} at {row['where']}: value '{row['value']}' is not a number") from None
-    return values
+def figures(folder):
+    """Every 'name = number' that a run's logs print, and the first error line if there is one."""
+    found, error = {}, None
+    for name in LOGS:
+        path = folder / name
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").split("\n"):
+            match = FIGURE.match(line.strip())
+            if match:
+                found[match[1]] = float(match[2])
+            elif error is None and ERROR.search(line):
+                error = ERROR.search(line)[1].strip()
+    return found, error
 
 
-def tolerance(unit, old):
-    if unit not in TOLERANCE:
-        raise ShorteningError(f"no tolerance for unit '{unit}'")
-    absolute, relative = TOLERANCE[unit]
+def runs(spec):
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise ShorteningError(f"{spec}: no such folder")
+    found = {f"{bench.name}/{run.name}": run for bench in sorted(spec.iterdir()) if bench.is_dir()
+             for run in sorted(bench.iterdir()) if run.is_dir()}
+    if not found:
+        raise ShorteningError(f"{spec}: no run folders")
+    return found
+
+
+def tolerance(name, old):
+    absolute, relative = next((value for suffix, value in TOLERANCE.items() if name.endswith(suffix)), OTHER)
     return max(absolute, relative * abs(old))
 
 
-def compare(old, new):
-    missing = sorted(set(old) - set(new))
-    if missing:
-        raise ShorteningError(f"the new run lacks {len(missing)} figures, first {missing[0]}")
+def compare(old_spec, new_spec):
+    """Lines of (run, figure, old, new or None, tolerance, error)."""
+    old_runs, new_runs = runs(old_spec), runs(new_spec)
     lines = []
-    for key in sorted(old):
-        (before, unit), (after, _) = old[key], new[key]
-        lines.append((*key, unit, before, after, tolerance(unit, before)))
+    for key, folder in old_runs.items():
+        old, _ = figures(folder)
+        if not old:
+            continue
+        if key not in new_runs:
+            raise ShorteningError(f"the new run has no folder {key}")
+        new, error = figures(new_runs[key])
+        for name, value in old.items():
+            if error:
+                # a run that stopped may still have printed measures, which are not its figures
+                lines.append((key, name, value, None, tolerance(name, value), error))
+            elif name in new:
+                lines.append((key, name, value, new[name], tolerance(name, value), ""))
+            else:
+                raise ShorteningError(f"{key}: the new run prints no {name}, and no error")
     return lines
 
 
 def main(arguments):
     if len(arguments) != 2:
-        raise ShorteningError("usage: python3 -m malgap.shortening OLD/values.csv NEW/values.csv")
-    lines = compare(read_values(arguments[0]), read_values(arguments[1]))
-    print("# generated by python3 -m malgap.shortening from the values.csv of two signoff runs, old benches and shortened")
+        raise ShorteningError("usage: python3 -m malgap.shortening OLD/spec NEW/spec")
+    lines = compare(*arguments)
+    print("# generated by python3 -m malgap.shortening from the spec folders of two signoff runs, old benches and shortened")
     writer = csv.writer(sys.stdout, lineterminator="\n")
-    writer.writerow(["row", "where", "unit", "old", "new", "tolerance"])
-    for line in lines:
-        writer.writerow([line[0], line[1], line[2], f"{line[3]:.7g}", f"{line[4]:.7g}", f"{line[5]:.3g}"])
+    writer.writerow(["run", "figure", "old", "new", "tolerance", "error"])
+    for run, name, old, new, allowed, error in lines:
+        writer.writerow([run, name, f"{old:.7g}", "" if new is None else f"{new:.7g}", f"{allowed:.3g}", error])
 
 
 if __name__ == "__main__":

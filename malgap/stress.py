@@ -66,7 +66,7 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 20p
 
 .control
-tran 200n 120u
+tran 50n 120u
 set wr_singlescale
 set wr_vecnames
 wrdata stress.dat {" ".join(f"v({node})" for node in nodes)}

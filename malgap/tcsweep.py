@@ -17,7 +17,7 @@ from malgap.measure import MeasureError, read_columns
 STEP = 5.0                             # C; the sweep's grid runs from -40 C and holds 115, 125 and 140 C
 LOW, HIGH = -40.0, 150.0
 START_TEMPERATURES = (-40.0, 27.0, 150.0)
-POWER_UP = "tran 200n 40u"             # 10 us ramp and 30 us to settle, as the wake-up rows allow
+POWER_UP = "tran 50n 40u"              # 10 us ramp and 30 us to settle, as the wake-up rows allow
 JUMP_LIMIT = 1e-3                      # V between neighbouring sweep points, 5 C apart
 START_LIMIT = 0.5e-3                   # V between a transient start and the sweep at its temperature
 
