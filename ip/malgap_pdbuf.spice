@@ -16,6 +16,20 @@ XMPULL7 PULL6 VDD PULL7 VSS sg13_hv_nmos w=0.3u l=200u ng=1 ad=0.102p as=0.102p 
 XMPULL8 PULL7 VDD PULL8 VSS sg13_hv_nmos w=0.3u l=200u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMPULL9 PULL8 VDD PULL9 VSS sg13_hv_nmos w=0.3u l=200u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMPULL10 PULL9 VDD VSS VSS sg13_hv_nmos w=0.3u l=200u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 100 fF on each inner node. Below threshold these nodes have no DC path, and the
+* kit's quasi-static model hands each 200 um gate's channel charge to them at once:
+* on 0.1 fF of junction alone they rose to 10 V on a 10 us supply ramp, and the
+* simulator stalled as the channel turned on and pulled them back to PD.
+* With 100 fF they stay between the rails, and PD couples up less.
+XCPULL1 PULL1 VSS cap_cmim w=8.2u l=8.2u
+XCPULL2 PULL2 VSS cap_cmim w=8.2u l=8.2u
+XCPULL3 PULL3 VSS cap_cmim w=8.2u l=8.2u
+XCPULL4 PULL4 VSS cap_cmim w=8.2u l=8.2u
+XCPULL5 PULL5 VSS cap_cmim w=8.2u l=8.2u
+XCPULL6 PULL6 VSS cap_cmim w=8.2u l=8.2u
+XCPULL7 PULL7 VSS cap_cmim w=8.2u l=8.2u
+XCPULL8 PULL8 VSS cap_cmim w=8.2u l=8.2u
+XCPULL9 PULL9 VSS cap_cmim w=8.2u l=8.2u
 
 * SCHMITT TRIGGER
 XMN1 INVERTED PD LOWER VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ input stack
