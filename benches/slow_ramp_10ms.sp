@@ -13,7 +13,7 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
-* VREF only, in steps of at most 2 us: a 10 ms run costs about a minute a corner
+* VREF only, in steps of at most 2 us, which keep the 10 ms run to minutes
 .save v(vref)
 .tran 2u 10.1m
 .meas tran vref_v avg v(vref) from=10.09m to=10.1m

@@ -4,7 +4,7 @@
 * Gate at VDD, so it never depends on the block's own state. The ten series
 * devices make one 2 mm channel, which holds the sleep current below 100 nA at
 * 3.6 V and -40 C; a shorter channel draws hundreds of nA with PD driven high.
-* Its 2.7 pF of gate couples an open PD up to 1.3 V on a 10 us supply ramp,
+* Its 2.7 pF of gate couples an open PD up to 1.2 V on a 10 us supply ramp,
 * which stays below the rising threshold.
 XMPULL1 PD VDD PULL1 VSS sg13_hv_nmos w=0.3u l=200u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMPULL2 PULL1 VDD PULL2 VSS sg13_hv_nmos w=0.3u l=200u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
