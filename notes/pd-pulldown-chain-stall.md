@@ -57,16 +57,17 @@ and never above VDD. The 100 ns pulse deck ran at ss_cold and ff_hot with 20 pF 
 200 and 500 ns, and at every corner with 2 and 20 pF. With PD open PD now rises less during the ramp (1.17 V
 against 1.31 V at ff_hot, 0.97 against 1.10 V at tt).
 
-The sleep bench at 3.6 V, 150 C, ff_cold stopped the same way with steps of 200 ns before the change
-('trouble with node "vdd"', 3.36 us into the ramp) and runs after it. The sleep current, settled, is the
-same: 18.86 nA at 400 us and at 1 ms, before and after. In the row's window, 100 to 120 us, it reads 19.24
-against 19.01 nA, because the chain now settles more slowly with PD high. For the same reason an open PD
-sits a little higher late in the runs: 0.325 against 0.281 V at ss_hot 250 us after release (pd_release) and
-0.534 against 0.516 V at ff_hot in pd_open, far below the falling threshold (0.38 of VDD). The slowest
-wake-ups are unchanged: 19.1637 against 19.1635 us from the 10 us ramp at ss_hot with 20 pF, 12.9169 against
-12.9171 us from PD at ss_hot with 2 pF, the circuit before the change rerun here. Against the last CI run,
-slow_ramp, pd_pulse, wake_pd, wake_ramp, iq, vref, dip and supply_step read the same within 0.08 us, 0.2 mV
-and 0.001 uA, except the 1 ms ramp's peak, which moved by up to 2.5 mV with the detector's chatter.
+The sleep bench (pd, 3.6 V, 150 C) with steps of up to 200 ns stopped the same way before the change at tt,
+ff_cold and ff_hot ('trouble with node "vdd"', 3.4 to 3.5 us into the ramp), and runs at all five corners
+after it. The sleep current, settled, is the same: 18.86 nA at 400 us and at 1 ms, before and after. In the
+row's window, 100 to 120 us, it reads 19.24 against 19.01 nA, because the chain now settles more slowly with
+PD high. For the same reason an open PD sits a little higher late in the runs: 0.325 against 0.281 V at
+ss_hot 250 us after release (pd_release) and 0.534 against 0.516 V at ff_hot in pd_open, far below the
+falling threshold (0.38 of VDD). The slowest wake-ups are unchanged: 19.1637 against 19.1635 us from the 10
+us ramp at ss_hot with 20 pF, 12.9169 against 12.9171 us from PD at ss_hot with 2 pF, the circuit before the
+change rerun here. Against the last CI run, slow_ramp, pd_pulse, wake_pd, wake_ramp, iq, vref, dip and
+supply_step read the same within 0.08 us, 0.2 mV and 0.001 uA, except the 1 ms ramp's peak, which moved by
+up to 2.5 mV with the detector's chatter.
 
 ## Left open
 
