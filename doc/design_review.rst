@@ -228,3 +228,79 @@ crossings were run. The findings and what became of them:
      - Files removed; the noise bench prints each block's share at 10 kHz and the noise above 100 kHz.
      - noise bench; tests/test_noisesplit.py.
 
+
+Review of the second landing
+----------------------------
+
+The second landing (the core and the amplifier drawn, the model and the datasheet) was reviewed by a
+clean-clone CI run, by reading its netlists and the waveforms of its dips, by supply dips and ramps beyond
+the benches at the five corners, and by reading the datasheet. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - After 5 us at a 1.4 V supply VREF peaked at 1.48 V (ss_hot) and 1.43 V (ff_hot), also with 10 us
+       edges. In dropout the main loop wound VG up by 0.11 V and X collapsed to 0.055 V with MS off;
+       the clamp, keyed to MF below 1 uA, did not trip, and MB's current came back before MS.
+     - serious
+     - Class AB source (plan below); the VG clamp also trips on MS below its floor, so X and VG stay
+       near their regulated levels in dropout.
+     - dips_peak, dips_peak_slow_edges, dip_peak.
+   * - M2
+     - A 0 to 20 uA load step in 100 ns moved VREF by 76 mV with 2 pF at ss_hot: X slews on I_F through
+       the local capacitor while MS gives up its reserve.
+     - serious
+     - The servoed part of MB follows X inside the local loop, so the step's current comes from MB
+       within the edge (plan below).
+     - load_step_up_excursion, load_step_down_excursion at 2 and 20 pF.
+   * - M3
+     - Supply current 55.3 uA at tt and up to 64.3 uA at ff_hot: MB's fixed 44 uA, burnt by MS at no
+       load.
+     - serious
+     - MB split into a fixed part for the core, the string and I_F, and a servoed part capped near
+       40 uA.
+     - iq_every_corner, now gating at 60 uA; mb_peak (printed).
+   * - M4
+     - The starved-stage detector has no hysteresis (F1 above) and chattered on the 1 ms ramp at the
+       fast-passive crossing (1.3004 V) and on the 10 ms ramp at tt (1.314 V).
+     - serious
+     - Hysteresis in the detector, its release below the first stage's current by more than the
+       detector's 3 sigma of mismatch.
+     - detector rows in malgap_amp.toml; slow_ramp_peak, slow_ramp_10ms_peak; the crossings.
+   * - M5
+     - The four mismatch rows at ss_hot gave no figure: one sample settles at 1.2398 V, outside the
+       specification's 1.164 to 1.236 V, which the extractors took as the only settled band.
+     - serious
+     - A settled point may lie within 6 sigma of its corner's mismatch around the corner's nominal
+       VREF (1.132 to 1.284 V at ss_hot); the detector's hold near 0.95 V, a 1.30 V plateau and a dead
+       circuit still fail at every corner.
+     - pm_main_mismatch, pm_local_mismatch, wakeup_pd_mismatch, wakeup_ramp_mismatch;
+       tests/test_settled_band.py.
+   * - M6
+     - On the 10 us ramp VREF waited near 0.9 V on the detector for 3 to 5 us after the ramp's top at
+       the ss corners; wakeup_ramp was 19.1 us at ss_hot, 20 pF.
+     - serious
+     - See the amplifier's notes on the ramp wake-up.
+     - wakeup_ramp, wakeup_ramp_mismatch, wakeup_ramp_ss_27c.
+   * - M7
+     - 10 ms ramps and PD pulses under 0.5 us stopped the simulator ('timestep too small'); longer
+       steps met the same stall in every supply ramp.
+     - serious
+     - The PD buffer's pull-down chain had inner nodes with no DC path below threshold, which the
+       kit's quasi-static model charged to 10 V: 100 fF on each (notes/pd-pulldown-chain-stall.md).
+     - startup_slow_ramp_10ms, slow_ramp_10ms_peak, pd_pulse_100ns_settle,
+       pd_pulse_100ns_lowest_vref.
+   * - M8
+     - CI took 238 CPU-minutes, more than a 2-core machine can run in CI's 120 minutes.
+     - serious
+     - VREF over temperature as a DC sweep from the settled point, checked against power-ups at -40,
+       27 and 150 C; 50 ns step bounds in the runs that only wait; a virtual environment for Python.
+     - tests/test_shortening.py (every figure of the old and new benches, with its tolerance);
+       tests/test_tcsweep.py; the CI run's CPU time.
