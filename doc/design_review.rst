@@ -228,3 +228,67 @@ crossings were run. The findings and what became of them:
      - Files removed; the noise bench prints each block's share at 10 kHz and the noise above 100 kHz.
      - noise bench; tests/test_noisesplit.py.
 
+
+Plan for the class AB output source
+-----------------------------------
+
+MB carried a fixed 44 uA, sized for 20 uA of load at ss_hot, which MS burnt at no load (55.3 uA at
+tt, 64.3 uA at ff_hot). After a supply dip to 1.4 V, MB came back at full current while X sat at
+0.055 V and VG was wound up by 0.11 V, and VREF overshot to 1.48 V. We split MB into a fixed part
+and a part that follows the local loop, and key the VG clamp to MS instead of MF.
+
+- Fixed part MB: 8 units of the flat PZ (16 uA at tt), enough for the core, the string and I_F at
+  every corner.
+- Servoed part MBS = 25 (I_CAP - I_MS/8.3). I_CAP is one PZ unit (2.03 uA) sunk by an NMOS diode M,
+  from which a replica of MS (gate X, 1/8.3) steals. M is mirrored to a PMOS diode SG and 25 times
+  into MBS, on the cascode's source YB. When X rises, MS sinks more and MBS sources less, so the
+  step's current comes from X within the local loop. The servo's error reaches MS divided by 1 + 3,
+  so its devices are short (PMOS L = 0.5 um) and SG's pole stays far above the local crossover.
+- Bounds: MBS is at most 25 I_CAP = 51 uA (X at VSS) and nothing once MS carries 17 uA. It is at
+  zero in sleep (PZ at VDD, M and SG shunted) and while STARVED (M to VSS).
+- The VG clamp now trips at MS below 2.5 uA instead of MF below 1 uA. In dropout it lifts the
+  amplifier's HOLD until MS carries 2.5 uA, so X stays near its regulated level and VG equals
+  VREF - Vsg(MF at I_F). VG then cannot wind up. When the supply returns, the servo reads a bounded
+  error and MS is already conducting.
+- The servo is not parked while the clamp acts. At 20 uA of load the fixed part is below the load,
+  so a servo parked by the clamp would hold VREF low for good. The clamp keeps X in regulation
+  instead, and the cap bounds MB where X starts from VSS (PD release, ramps).
+- The local loop is broken at X at every gate that X drives (MS, the servo's replica, the clamp's
+  comparator), so the push-pull path lies inside the measured loop. The main loop is still broken at
+  VG, the only net from the amplifier into the output stage.
+
+.. list-table:: Budget (hand estimates, tt unless named)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Estimate
+     - Limit or aim
+   * - Supply current: bias 4, amplifier 5.3, cascode and clamp 1.8, I_CAP and SG 2.3,
+       MB 24 (MS 13.7 at no load)
+     - 37 uA at tt, at most 45 uA at ff_hot
+     - 60 uA at every corner, aim 40 at tt
+   * - MB's peak: 16 + 51 uA with X at VSS, 59 uA with MS held at 2.5 uA
+     - 67 uA
+     - printed (mb_peak_ua)
+   * - MS at no load and at 20 uA, ss_hot: (I_MB,fixed + 25 I_CAP - need - load) / 4
+     - 12.3 and 7.3 uA
+     - at least 5 uA at 20 uA
+   * - MS at 20 uA under mismatch, ss_hot: sigma of 61 uA of mirrors (3%) divided by 4
+     - 0.45 uA sigma, 5.9 uA at mean minus 3 sigma
+     - at least 5 uA
+   * - Main loop: the follower's gain is unchanged
+     - crossover 80 to 150 kHz, margin above 65 deg at 2 and 20 pF
+     - 50 deg
+   * - Local loop: output transconductance gm_MS times 4 below SG's pole (10 MHz with 0.3 uA in SG,
+       at no load) and M's (80 MHz)
+     - crossover 2 to 5 MHz, margin above 55 deg at 2 and 20 pF
+     - 50 deg
+   * - Headroom at 2.7 V, -40 C: MBS (W/L 20 at 0.5 um) needs 0.15 V of VSD beside MB's 0.5 V;
+       MBCAS at up to 60 uA loses about 60 mV of it
+     - 0.3 V left on MB, 0.2 V on MBS
+     - saturation
+   * - Up-step from no load, 2 pF, ss_hot: MS 12.3 to 7.3 uA moves X by n VT ln(12.3/7.3) = 27 mV;
+       X slews at I_F/Cc = 0.6 V/us, 45 ns of the 100 ns edge
+     - 30 mV
+     - 36 mV
