@@ -15,6 +15,9 @@ Cload vref 0 {cload}
 * where an ideal sink would drag VREF below ground once the supply has gone
 Rload vref 0 60k
 
+* MB's current, from its cascode
+.save all @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids]
+
 * settling counts from the start of the supply's return
 .control
 tran 10n 110u
@@ -24,5 +27,8 @@ wrdata wake.dat v(vref)
 meas tran lowest_vref_v min v(vref) from=40u to=110u
 meas tran lowest_va_v min v(xdut.va) from=40u to=110u
 meas tran lowest_vb_v min v(xdut.vb) from=40u to=110u
+meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=40u to=110u
+let mb_peak_ua = mb_peak*1e6
+print mb_peak_ua
 .endc
 .end

@@ -13,6 +13,9 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
+* MB's current, from its cascode
+.save all @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids]
+
 .control
 tran 10n 90u
 set wr_singlescale
@@ -25,5 +28,8 @@ wrdata startup.dat v(xdut.kick) v(xdut.xstartup.sense)
 meas tran lowest_vref_v min v(vref) from=20u to=90u
 meas tran lowest_va_v min v(xdut.va) from=20u to=90u
 meas tran lowest_vb_v min v(xdut.vb) from=20u to=90u
+meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=20u to=90u
+let mb_peak_ua = mb_peak*1e6
+print mb_peak_ua
 .endc
 .end

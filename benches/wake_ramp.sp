@@ -13,6 +13,9 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
+* MB's current, from its cascode
+.save all @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids]
+
 .control
 tran 10n 70u
 set wr_singlescale
@@ -22,5 +25,8 @@ wrdata wake.dat v(vref)
 * column of wake.dat as VREF: KICK, the bias loop's node that the start-up lifts, and SENSE, the
 * kick's gate, which the running bias pulls down
 wrdata startup.dat v(xdut.kick) v(xdut.xstartup.sense)
+meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=0 to=70u
+let mb_peak_ua = mb_peak*1e6
+print mb_peak_ua
 .endc
 .end

@@ -1,42 +1,57 @@
-.subckt malgap_out VG HOLD VREF PB NB PZ PDI PDBI VDD VSS
+.subckt malgap_out VG HOLD VREF PB NB PZ PDI PDBI VDD VSS STARVED
 
 * CASCODE BIAS
 XMCASSINK VCAS NB VSS VSS sg13_hv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1 uA
 XMCASDIODE VCAS VCAS VDD VDD sg13_hv_pmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ leaves MB 0.5 V at 2.7 V, -40 C
 
-* SOURCE MB
-* 22 fingers of the PZ reference, 44 uA at tt: the shunt keeps 5 uA at 20 uA load,
-* ss_hot and -3 sigma of mismatch; eleven separate instances for matching
+* FIXED SOURCE
+* 8 fingers of the PZ reference, 16 uA at tt: the core, the string and I_F at every
+* corner, the least MB carries while the servo is parked
 XMB1 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB2 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB3 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB4 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMB5 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMB6 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMB7 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMB8 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMB9 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMB10 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMB11 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMBCAS VREF VCAS YB VDD sg13_hv_pmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u  $ wide and short, so MB keeps its headroom at 2.7 V
+
+* SERVOED SOURCE
+* MBS = 8 (I_CAP - I_MS/8): push-pull from X inside the local loop, 32 uA at most, none
+* once MS carries 32 uA. Its error reaches MS halved, so short devices will do. SG's diode
+* carries about 1.5 uA at no load, which keeps its pole well above the local crossover.
+XMCAP1 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ I_CAP, two PZ units
+XMCAP2 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMREP M X VSS VSS sg13_hv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ MS/8
+XMMD M M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ carries I_CAP - I_MS/8
+XMMN SG M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSD SG SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.8p as=1.36p pd=4.8u ps=9.36u
+XMBS1 YB SG VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=7.3u ps=7.3u  $ x2
+XMBS2 YB SG VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=7.3u ps=7.3u  $ x2
+XMBS3 YB SG VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=7.3u ps=7.3u  $ x2
+XMBS4 YB SG VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=7.3u ps=7.3u  $ x2
+* parked at zero while the first stage is starved
+XMPARKM M STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * FOLLOWER AND SHUNT
 * MF's well is tied to VREF to avoid body effect
 XMF X VG VREF VREF sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 2.5 uA; its Vsg puts VG near 0.37 V at tt
 XMSINK X NB VSS VSS sg13_hv_nmos w=5u l=8u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ I_F 2.5 uA
-XMS VREF X VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ 5 to 31 uA; gm/C_L sets the local crossover
+XMS VREF X VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ 7 to 21 uA; gm/C_L sets the local crossover
 
 * LOCAL COMPENSATION
 XRLOCAL VREF CLOCAL VSS rppd w=2u l=154u  $ 20 kohm, adds 9 deg at 20 pF and 150 C
 XCLOCAL CLOCAL X cap_cmim w=52u l=52u  $ 4 pF
 
+* OUTPUT CAPACITOR
+* the servo doubles the output's transconductance, and with 2 pF outside the local crossover
+* rose to 29 MHz, where the margin fell to 31 deg at tt
+XCOUT VREF VSS cap_cmim w=64u l=64u  $ 6 pF
+
 * VG CLAMP
 * acts on the amplifier's second-stage gate HOLD, not on VG: pulling VG itself
-* leaves the Miller capacitor wound up, and VREF overran to 1.5 V on a supply ramp
-XMREPLICA SENSE VG VREF VREF sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ MF/5
-XMSENSE SENSE SENSE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror input, 2/5 of MF in regulation
-XMCOMPARE TRIP SENSE VSS VSS sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ x2.5
-XMTHRESHOLD TRIP PB VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.5 uA, trips at 1 uA in MF
+* leaves the Miller capacitor wound up, and VREF overran to 1.5 V on a supply ramp.
+* Keyed to MS, so X is kept alive in dropout: VG then cannot wind up, and the
+* servo sees a bounded error when the supply returns.
+XMCOMPARE TRIP X VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ MS/5
+XMTHRESHOLD TRIP PB VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.5 uA, trips at 2.5 uA in MS
 XMTRIP TRIP TRIP VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror input for XMTURN
 XMTURN RELAY TRIP VSS VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ x3
 * keeper holds RELAY at VDD in regulation; left to leakage, RELAY has no
@@ -51,6 +66,8 @@ XMSLEEPVG VG PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMSLEEPX X PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 XMSLEEPPZ PZ PDBI VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 XMSLEEPPB PB PDBI VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
+XMSLEEPM M PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
+XMSLEEPSG SG PDBI VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 XMSLEEPCAS VCAS PDBI VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 
 * WIRE LOAD
@@ -58,7 +75,8 @@ CWVCAS VCAS VSS 3f  $ wire-load estimate
 CWYB YB VSS 5f  $ wire-load estimate
 CWX X VSS 5f  $ wire-load estimate
 CWVG VG VSS 5f  $ wire-load estimate
-CWSENSE SENSE VSS 2f  $ wire-load estimate
+CWM M VSS 2f  $ wire-load estimate
+CWSG SG VSS 5f  $ wire-load estimate
 CWTRIP TRIP VSS 2f  $ wire-load estimate
 CWRELAY RELAY VSS 2f  $ wire-load estimate
 CWVREF VREF VSS 10f  $ wire-load estimate, long net to the core and pin

@@ -10,7 +10,9 @@ import numpy as np
 from malgap import settled
 from malgap.settled import TOP, subcircuit
 
-SHUNT = "XMS"  # the output stage's shunt NMOS; its gate closes the local loop
+# every gate that X drives: the shunt, the class AB servo's replica and the VG clamp's comparator,
+# so each path of the local loop runs through the break
+X_GATES = ("XMS", "XMREP", "XMCOMPARE")
 VREF_RANGE = (1.164, 1.236)  # the corner band: an operating point outside it is a false one
 
 
@@ -20,23 +22,26 @@ class LoopError(Exception):
 
 # NETLIST EDITS
 
-def cut(block, instance, net, name):
-    """The block renamed to name, with net cut at one instance: the net and the instance's new side become ports."""
+def cut(block, instances, net, name):
+    """The block renamed to name, with net cut at the named instances (one name or several): the net and the
+    instances' new side become ports."""
     lines = block.split("\n")
     header = lines[0].split()
-    hits = [number for number, line in enumerate(lines) if line.split() and line.split()[0].lower() == instance.lower()]
-    if len(hits) != 1:
-        raise LoopError(f"{instance} is found {len(hits)} times in {header[1]}")
-    words = lines[hits[0]].split()
-    if net.lower() not in [word.lower() for word in words[1:]]:
-        raise LoopError(f"{instance} has no node {net}")
-    lines[hits[0]] = " ".join(words[:1] + [f"{net}_b" if word.lower() == net.lower() else word for word in words[1:]])
+    for instance in [instances] if isinstance(instances, str) else instances:
+        hits = [number for number, line in enumerate(lines)
+                if line.split() and line.split()[0].lower() == instance.lower()]
+        if len(hits) != 1:
+            raise LoopError(f"{instance} is found {len(hits)} times in {header[1]}")
+        words = lines[hits[0]].split()
+        if net.lower() not in [word.lower() for word in words[1:]]:
+            raise LoopError(f"{instance} has no node {net}")
+        lines[hits[0]] = " ".join(words[:1] + [f"{net}_b" if word.lower() == net.lower() else word for word in words[1:]])
     lines[0] = " ".join(header[:1] + [name] + header[2:] + [net, f"{net}_b"])
     return "\n".join(lines)
 
 
 def deck(header, netlist, top, cload, iload, vdd):
-    out = cut(subcircuit(Path(netlist).read_text(), "malgap_out"), SHUNT, "X", "malgap_out_probed")
+    out = cut(subcircuit(Path(netlist).read_text(), "malgap_out"), X_GATES, "X", "malgap_out_probed")
     top = cut(subcircuit(top, "malgap"), "xout", "VG", "malgap_probed")
     top, found = re.subn(r"(?im)^(xout\s.*\s)malgap_out\s*$", r"\1x x_b malgap_out_probed", top)
     if found != 1:

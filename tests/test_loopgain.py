@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -58,6 +60,25 @@ def test_cut_moves_one_instance_to_a_new_port():
     assert "XMF X VG VREF VREF" in cut
     with pytest.raises(loopgain.LoopError):
         loopgain.cut(block, "XMD", "X", "probed")
+
+
+def test_cut_moves_every_named_instance_to_the_new_port():
+    block = (".subckt malgap_out VG VREF VSS\nXMF X VG VREF VREF sg13_hv_pmos w=1u\nXMS VREF X VSS VSS sg13_hv_nmos w=1u\n"
+             "XMREP M X VSS VSS sg13_hv_nmos w=1u\n.ends malgap_out")
+    cut = loopgain.cut(block, ("XMS", "XMREP"), "X", "probed")
+    assert cut.split("\n")[0] == ".subckt probed VG VREF VSS X X_b"
+    assert "XMS VREF X_b VSS VSS" in cut
+    assert "XMREP M X_b VSS VSS" in cut
+    assert "XMF X VG VREF VREF" in cut
+    with pytest.raises(loopgain.LoopError):
+        loopgain.cut(block, ("XMS", "XMD"), "X", "probed")
+
+
+def test_the_local_break_cuts_every_gate_on_x():
+    block = Path(loopgain.settled.ROOT, "ip", "malgap_out.spice").read_text()
+    mos = [line.split() for line in block.split("\n") if "_nmos" in line or "_pmos" in line]
+    gates = sorted(words[0] for words in mos if words[2] == "X")
+    assert sorted(loopgain.X_GATES) == gates
 
 
 @pytest.mark.parametrize("text", ["", "1 2 3\n", "0 nan 1 2 3 4 5\n" * 20, "garbled line\n"])
