@@ -14,19 +14,19 @@ XMB4 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.
 XMBCAS VREF VCAS YB VDD sg13_hv_pmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u  $ wide and short, so MB keeps its headroom at 2.7 V
 
 * SERVOED SOURCE
-* MBS = 8 (I_CAP - I_MS/8): push-pull from X inside the local loop, 32 uA at most, none
-* once MS carries 32 uA. Its error reaches MS halved, so short devices will do. SG's diode
-* carries about 1.5 uA at no load, which keeps its pole well above the local crossover.
+* MBS = 10 (I_CAP - I_MS/5): push-pull from X inside the local loop, 41 uA at most, none
+* once MS carries 20 uA. Its error reaches MS divided by 3, so short devices will do. Their
+* small gates and SG's 1 uA at no load keep SG's pole well above the local crossover.
 XMCAP1 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ I_CAP, two PZ units
 XMCAP2 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMREP M X VSS VSS sg13_hv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ MS/8
-XMMD M M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ carries I_CAP - I_MS/8
+XMREP M X VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ MS/5
+XMMD M M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ carries I_CAP - I_MS/5
 XMMN SG M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSD SG SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.8p as=1.36p pd=4.8u ps=9.36u
-XMBS1 YB SG VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=7.3u ps=7.3u  $ x2
-XMBS2 YB SG VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=7.3u ps=7.3u  $ x2
-XMBS3 YB SG VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=7.3u ps=7.3u  $ x2
-XMBS4 YB SG VDD VDD sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.6p as=1.6p pd=7.3u ps=7.3u  $ x2
+XMSD SG SG VDD VDD sg13_hv_pmos w=1.6u l=0.5u ng=1 ad=0.54p as=0.54p pd=3.88u ps=3.88u  $ MBS/10
+XMBS1 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x2.5
+XMBS2 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x2.5
+XMBS3 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x2.5
+XMBS4 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x2.5
 * parked at zero while the first stage is starved
 XMPARKM M STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -34,16 +34,16 @@ XMPARKM M STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u
 * MF's well is tied to VREF to avoid body effect
 XMF X VG VREF VREF sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 2.5 uA; its Vsg puts VG near 0.37 V at tt
 XMSINK X NB VSS VSS sg13_hv_nmos w=5u l=8u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ I_F 2.5 uA
-XMS VREF X VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ 7 to 21 uA; gm/C_L sets the local crossover
+XMS VREF X VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ 7 to 16 uA; gm/C_L sets the local crossover
 
 * LOCAL COMPENSATION
 XRLOCAL VREF CLOCAL VSS rppd w=2u l=154u  $ 20 kohm, adds 9 deg at 20 pF and 150 C
 XCLOCAL CLOCAL X cap_cmim w=52u l=52u  $ 4 pF
 
 * OUTPUT CAPACITOR
-* the servo doubles the output's transconductance, and with 2 pF outside the local crossover
-* rose to 29 MHz, where the margin fell to 31 deg at tt
-XCOUT VREF VSS cap_cmim w=64u l=64u  $ 6 pF
+* the servo triples the output's transconductance, and with 2 pF outside the local crossover
+* rose to 20 MHz, where the margin fell to 44 deg at ff_cold
+XCOUT VREF VSS cap_cmim w=82u l=82u  $ 10 pF
 
 * VG CLAMP
 * acts on the amplifier's second-stage gate HOLD, not on VG: pulling VG itself

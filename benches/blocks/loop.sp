@@ -28,7 +28,7 @@ XPZ pz pz vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68
 xamp va vb vgamp hold pb nb pz pdi pdbi vdd 0 starved malgap_amp
 VPROBE vgamp vg DC 0 AC 1
 IPROBE 0 vg DC 0 AC 0
-xout vg hold vref pb nb pz pdi pdbi vdd 0 malgap_out
+xout vg hold vref pb nb pz pdi pdbi vdd 0 starved malgap_out
 xcore vref va vb 0 malgap_core
 CLOAD vref 0 {cload}
 ILOAD vref 0 {iload}

@@ -1,19 +1,23 @@
 # VREF overshoots when the supply returns from a dip to 1.4 V
 
 The dips bench takes the supply down to 2.1, 1.8, 1.6, 1.4, 1.0, 0.5 and 0 V for 5 us each with 1 us
-edges. After the dip to 1.4 V, VREF reached 1.46 V at ff_hot (own limit 1.30 V). At ff_hot the whole
-macro still regulates at 1.4 V, but MB runs in triode and supplies only the load, so MS carries nothing
-and X sits near 0.14 V. When the supply returns at 2.2 V/us, MB's current comes back within 0.1 us,
-while X must climb 0.4 V through the 4 pF local capacitor before MS sinks the excess, and VREF rises
-about 0.2 V meanwhile. Below about 1.3 V the bias stops and the return is slow enough.
+edges. After the dip to 1.4 V, VREF reached 1.48 V at ss_hot and 1.43 V at ff_hot (own limit 1.30 V),
+and still 1.36 V at ss_hot with 10 us edges, so the edge was not the cause.
 
-Attempts, each in a scratch run of the dips deck at ff_hot:
+Cause: wind-up in dropout. At 1.4 V MB runs out of headroom and VREF sits near 1.17 V. The main loop,
+which cannot reach 1.208 V, drove VG up by 0.11 V (0.543 against 0.429 V at ss_hot), MF fell below
+I_F and X collapsed to 0.055 V, so MS was off. The VG clamp, keyed to MF below 1 uA, did not trip.
+When the supply returned, MB's fixed 44 uA came back at once while MS was off and VG was wound up,
+and VREF ran up until X climbed back. The same return made the dip bench's 1.35 V at ff_hot.
+
+Attempts, each in a scratch run of the dips deck at ff_hot, treated the edge:
 1. 1 pF from PB to VDD, so the PB mirrors do not surge on the edge: 1.425 V (kept, for the supply step).
 2. 1 pF from PZ to VDD as well: 1.422 V.
 3. 54 fF from VDD to X, to kick MS on with the edge: 1.424 V.
 
-None is enough: the overshoot is the time that X needs to leave cut-off. The row stays on the pending
-list with its figure (1.43 V at ff_hot, 1.48 V at ss_hot after the leg switches were removed), and so
-does the dip bench's peak (1.35 V at ff_hot after the dip to 1.2 V), which has the same cause. While the
-amplifier's tail still had its sleep shunt, the ss_hot run of the dips bench stopped with 'timestep too
-small' on the bias block's npn13G2 as the supply returned from 0 V; it runs through now.
+Fix (attempt 4, on the cause): the VG clamp is keyed to MS instead of MF. It lifts the amplifier's
+HOLD while MS carries less than 2.5 uA, so in dropout X stays near its regulated level and VG at
+VREF - Vsg(MF at I_F). MB is class AB, a fixed 16 uA and a servoed part that X drives, so the current
+that comes back is what the loop asked for, and MS is already conducting to take the rest. The dips
+peak at 1.250 V at ss_hot and 1.247 V at ff_hot (1 us edges, 2 pF), and the dip bench's peak is
+VREF's final value at both corners. Row dips_peak_slow_edges holds the dips with 10 us edges.
