@@ -48,8 +48,9 @@ XCOUT VREF VSS cap_cmim w=82u l=82u  $ 10 pF
 * VG CLAMP
 * acts on the amplifier's second-stage gate HOLD, not on VG: pulling VG itself
 * leaves the Miller capacitor wound up, and VREF overran to 1.5 V on a supply ramp.
-* Keyed to MS, so X is kept alive in dropout: VG then cannot wind up, and the
-* servo sees a bounded error when the supply returns.
+* Two trips pull RELAY down: MS below 2.5 uA, so X stays alive in dropout and the servo
+* sees a bounded error when the supply returns, and MF below 1 uA, which catches VG
+* winding up while the starved-stage detector is undecided near a 1.6 V supply.
 XMCOMPARE TRIP X VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ MS/5
 XMTHRESHOLD TRIP PB VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.5 uA, trips at 2.5 uA in MS
 * off while the first stage is starved, when VG is held at VSS anyway: at wake X stays low until
@@ -57,6 +58,12 @@ XMTHRESHOLD TRIP PB VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.6
 XMTRIPOFF TRIP STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMTRIP TRIP TRIP VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror input for XMTURN
 XMTURN RELAY TRIP VSS VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ x3
+XMREPLICA SENSE VG VREF VREF sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ MF/5
+XMSENSE SENSE SENSE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror input, 2/5 of MF in regulation
+XMCOMPAREF TRIPF SENSE VSS VSS sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ x2.5
+XMTHRESHOLDF TRIPF PB VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.5 uA, trips at 1 uA in MF
+XMTRIPF TRIPF TRIPF VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror input for XMTURNF
+XMTURNF RELAY TRIPF VSS VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ x3
 * keeper holds RELAY at VDD in regulation; left to leakage, RELAY has no
 * defined operating point and the small-signal runs fail to converge
 XMKEEP RELAY PB VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.25 uA
@@ -81,6 +88,8 @@ CWVG VG VSS 5f  $ wire-load estimate
 CWM M VSS 2f  $ wire-load estimate
 CWSG SG VSS 5f  $ wire-load estimate
 CWTRIP TRIP VSS 2f  $ wire-load estimate
+CWSENSE SENSE VSS 2f  $ wire-load estimate
+CWTRIPF TRIPF VSS 2f  $ wire-load estimate
 CWRELAY RELAY VSS 2f  $ wire-load estimate
 CWVREF VREF VSS 10f  $ wire-load estimate, long net to the core and pin
 .ends malgap_out
