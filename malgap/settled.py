@@ -78,21 +78,35 @@ def ngspice(folder, name, text, trouble_pattern=TROUBLE):
     return log
 
 
+RAIL_BAND = 0.05  # V: a node this close to VSS or to the supply is held there by its own devices
+
+
 def block_nodesets(text):
     """The power-up's node voltages as nodesets, for the bench's and the blocks' own nodes only.
 
     Nodes inside a kit device (an rppd's thermal node, a cmim's inner plate, three or more
     instance levels down) are left to the device: held by nodesets, they sent the operating
-    point of the macro with its extracted blocks to NaN at tt.
+    point of the macro with its extracted blocks to NaN at tt. Nodes at a rail are left out too:
+    the output stage's clamp nodes, one at 11 mV and one 40 uV below VDD, held by nodesets, sent
+    the loop gain's operating point to NaN at tt, and the devices hold such nodes without help.
     """
+    voltages = {}
+    for line in text.split("\n"):
+        match = re.match(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line)
+        if line.startswith(".ic") and not match:
+            raise SettleError(f"nodeset.txt: unreadable line '{line.strip()}'")
+        if match:
+            try:
+                voltages[match[1]] = float(match[2])
+            except ValueError:
+                raise SettleError(f"nodeset.txt: unreadable line '{line.strip()}'") from None
+    rails = [0.0] + [voltages[name] for name in ("vdd",) if name in voltages]
     kept = []
     for line in text.split("\n"):
         match = re.match(r"\.ic\s+v\(([^)]+)\)", line)
-        if line.startswith(".ic") and not match:
-            raise SettleError(f"nodeset.txt: unreadable line '{line.strip()}'")
         if not match:
             kept.append(line)
-        elif match[1].count(".") <= 2:
+        elif match[1].count(".") <= 2 and min(abs(voltages[match[1]] - rail) for rail in rails) >= RAIL_BAND:
             kept.append(".nodeset " + line[len(".ic "):])
     if not any(line.startswith(".nodeset") for line in kept):
         raise SettleError("nodeset.txt holds no node voltage")

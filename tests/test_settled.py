@@ -65,9 +65,20 @@ def test_run_turns_initial_conditions_into_nodesets(tmp_path, monkeypatch):
 
 def test_nodesets_leave_out_the_kit_devices_inner_nodes():
     text = ("* Intermediate Transient Solution\n.ic v(vref) = 1.2\n.ic v(xdut.vg) = 0.37\n"
-            ".ic v(xdut.xamp.net_15_31) = 0.04\n.ic v(xdut.xbias.xr_1.dt) = 0\n.ic v(xdut.xamp.xcmiller.1) = 0.37\n")
+            ".ic v(xdut.xamp.net_15_31) = 0.4\n.ic v(xdut.xbias.xr_1.dt) = 0\n.ic v(xdut.xamp.xcmiller.1) = 0.37\n")
     assert settled.block_nodesets(text) == ("* Intermediate Transient Solution\n.nodeset v(vref) = 1.2\n"
-                                            ".nodeset v(xdut.vg) = 0.37\n.nodeset v(xdut.xamp.net_15_31) = 0.04\n")
+                                            ".nodeset v(xdut.vg) = 0.37\n.nodeset v(xdut.xamp.net_15_31) = 0.4\n")
+
+
+def test_nodesets_leave_out_the_nodes_at_a_rail():
+    text = (".ic v(vdd) = 3.3\n.ic v(vref) = 1.2\n.ic v(xdut.xout.trip) = 0.0109\n.ic v(xdut.xout.relay) = 3.29996\n"
+            ".ic v(xdut.pdi) = -0.001\n.ic v(xdut.xout.sg) = 2.572\n.ic v(xdut.xout.m) = 0.06\n")
+    assert settled.block_nodesets(text) == ".nodeset v(vref) = 1.2\n.nodeset v(xdut.xout.sg) = 2.572\n.nodeset v(xdut.xout.m) = 0.06\n"
+
+
+def test_an_unreadable_voltage_fails():
+    with pytest.raises(settled.SettleError, match="unreadable"):
+        settled.block_nodesets(".ic v(vref) = 1.2\n.ic v(vg) = high\n")
 
 
 def test_nodesets_of_inner_nodes_only_fail():
