@@ -53,8 +53,8 @@ XCOUT VREF VSS cap_cmim w=82u l=82u  $ 10 pF
 * winding up while the starved-stage detector is undecided near a 1.6 V supply.
 XMCOMPARE TRIP X VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ MS/5
 XMTHRESHOLD TRIP PB VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.5 uA, trips at 2.5 uA in MS
-* off while the first stage is starved, when VG is held at VSS anyway: at wake X stays low until
-* VREF passes Vsg of MF, and lifting HOLD then wound N1 up and cost 4 us on the 10 us ramp
+* off while the first stage is starved, when VG is held at VSS anyway: at wake X and MF stay low
+* until VREF passes Vsg of MF, and lifting HOLD then wound N1 up and cost 4 us on the 10 us ramp
 XMTRIPOFF TRIP STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMTRIP TRIP TRIP VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror input for XMTURN
 XMTURN RELAY TRIP VSS VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ x3
@@ -64,6 +64,7 @@ XMCOMPAREF TRIPF SENSE VSS VSS sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10
 XMTHRESHOLDF TRIPF PB VDD VDD sg13_hv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.5 uA, trips at 1 uA in MF
 XMTRIPF TRIPF TRIPF VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror input for XMTURNF
 XMTURNF RELAY TRIPF VSS VSS sg13_hv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ x3
+XMTRIPOFFF TRIPF STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ off while starved, as XMTRIPOFF
 * keeper holds RELAY at VDD in regulation; left to leakage, RELAY has no
 * defined operating point and the small-signal runs fail to converge
 XMKEEP RELAY PB VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.25 uA
