@@ -292,3 +292,49 @@ and a part that follows the local loop, and key the VG clamp to MS instead of MF
        X slews at I_F/Cc = 0.6 V/us, 45 ns of the 100 ns edge
      - 30 mV
      - 36 mV
+
+Class AB source as built
+------------------------
+
+The build departed from the plan where a run showed the plan's case failing. Each departure is
+listed below with its note in notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The planned servo, 25 (I_CAP - I_MS/8.3) from one PZ unit, put SG's pole (0.3 uA in its diode)
+       near the local crossover: pm_local 11 deg at tt, 2 pF, no load.
+     - serious
+     - Servo 10 (I_CAP - I_MS/5) from two PZ units, about 1 uA in SG at no load, MBS 16u/0.5u, and
+       10 pF of cmim on VREF inside the macro (class-ab-local-margin.md).
+     - pm_local and pm_main at 2, 6 and 20 pF, 0 and 20 uA.
+   * - B2
+     - The clamp keyed to MS trips at wake while VREF is below Vsg of MF, and winds N1 up: the 10 us
+       ramp's wake-up at ss_cold, 20 pF, took 21.5 us.
+     - serious
+     - The MS trip is held off while STARVED is high (clamp-wake-windup.md).
+     - wakeup_ramp, wakeup_ramp_ss_27c.
+   * - B3
+     - The clamp keyed to MS alone misses VG winding up while the starved-stage detector is undecided
+       near 1.6 V: the dips peaked at 1.32 V at ss_cold.
+     - serious
+     - The MF trip is kept beside the MS trip, both on RELAY (dip-16-starved-chatter.md).
+     - dips_peak, dips_peak_slow_edges.
+   * - B4
+     - With a servo of gain 1 the up-step still moved VREF by 46.8 mV at ss_hot, 2 pF.
+     - serious
+     - Servo gain 2 (B1's servo): MS moves from 13.8 to 7.2 uA and X by half as much
+       (load-step-excursion.md).
+     - load_step_up_excursion, load_step_down_excursion.
+   * - B5
+     - Nodesets on the clamp's nodes, at the rails, sent the loop gain's operating point to NaN at tt.
+     - minor
+     - Nodes within 50 mV of a rail get no nodeset (malgap/settled.py, with its test).
+     - stability at every corner; tests/test_settled.py.

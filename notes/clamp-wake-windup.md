@@ -12,5 +12,10 @@ which is parked while STARVED.
 
 Fix: XMTRIPOFF holds the clamp's TRIP node at VSS while STARVED is high, when VG is at VSS anyway and
 nothing can wind up. The ramp's wake-up is 18.5 us at ss_cold and 19.4 us at ss_hot with 2 and 20 pF.
+
+The MF trip, kept later beside the MS trip (dip-16-starved-chatter.md), did the same at wake: MF is
+off too until VREF passes its Vsg, and the ramp's wake-up at ss_cold, 20 pF, went to 22.8 us (21.0 us
+at 27 C). XMTRIPOFFF holds that trip off while STARVED as well: 17.8 us at ss_cold and 17.9 us at
+ss, 27 C, in a scratch run of the ramp.
 Not parking the servo while STARVED was also tried at ss_hot: 19.38 against 19.42 us, since the
 wake-up there is set by the main loop after the detector releases.

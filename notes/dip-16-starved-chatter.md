@@ -11,8 +11,9 @@ see it while X stayed alive, and it is held off while STARVED is high. With the 
 half-high STARVED, X also collapsed once (VREF down to 0.67 V) and the servo's return carried VREF to
 1.32 V.
 
-Fix: both trips pull the clamp's RELAY down, MS below 2.5 uA (held off while STARVED) and MF below
-1 uA (as before). The dips peak at 1.266 V at ss_cold and at most 1.254 V at the other corners, with
-1 and 10 us edges, 2 pF. Not parking the servo while STARVED gave the same peak, 1.266 V, with a
-shallower droop (0.92 against 0.65 V). The parking is kept, since the servo then cannot add to MB
-while the first stage cannot regulate.
+Fix: both trips pull the clamp's RELAY down, MS below 2.5 uA and MF below 1 uA (as before). Each is
+held off while STARVED is high (clamp-wake-windup.md), which leaves the MF trip free to act whenever
+STARVED lets go. The dips peak at 1.282 V at ss_cold (2 pF, 1 us edges; 1.266 V before the trips were
+held off while STARVED) and at most 1.249 V at the other corners, with 2 and 20 pF. Not parking the
+servo while STARVED gave the same peak with a shallower droop (0.92 against 0.65 V). The parking is
+kept, since the servo then cannot add to MB while the first stage cannot regulate.

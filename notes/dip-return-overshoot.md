@@ -19,5 +19,6 @@ Fix (attempt 4, on the cause): the VG clamp is keyed to MS instead of MF. It lif
 HOLD while MS carries less than 2.5 uA, so in dropout X stays near its regulated level and VG at
 VREF - Vsg(MF at I_F). MB is class AB, a fixed 16 uA and a servoed part that X drives, so the current
 that comes back is what the loop asked for, and MS is already conducting to take the rest. The dips
-peak at 1.250 V at ss_hot and 1.247 V at ff_hot (1 us edges, 2 pF), and the dip bench's peak is
-VREF's final value at both corners. Row dips_peak_slow_edges holds the dips with 10 us edges.
+peak at 1.249 V at ss_hot and 1.243 V at ff_hot (1 us edges, 2 and 20 pF), and the dip bench's peak
+is VREF's final value. The highest dips peak is now 1.282 V, in the 1.6 V dip at ss_cold
+(dip-16-starved-chatter.md). Row dips_peak_slow_edges holds the dips with 10 us edges.

@@ -13,7 +13,7 @@ Attempts, each with the load step deck at ss_hot, 2 pF (up-step, largest excursi
 3. A stronger servo, 10 (I_CAP - I_MS/5), so MS moves only from 13.8 to 7.2 uA and X by half as
    much: 35.3 mV with 6 pF on VREF, 34.9 mV with 10 pF (down-step 34.9 mV).
 
-Attempt 3 is kept. The load_step bench then gives at most 34.9 mV at the five corners, with 2 and
-20 pF (ss_hot, 2 pF, the worst). The margin is 1 mV at ss_hot: the step's excursion is still set by
-how far X must move, and X moves by n VT times the log of MS's current ratio between no load and
-20 uA.
+Attempt 3 is kept. With the VG clamp's second trip added later, the load_step bench gives at most
+35.2 mV at the five corners with 2 and 20 pF (ss_hot, 2 pF, down-step; 34.8 mV up). The margin is
+under 1 mV at ss_hot: the excursion is still set by how far X must move, n VT times the log of MS's
+current ratio between no load and 20 uA, and n VT is largest hot.
