@@ -340,7 +340,8 @@ listed below with its note in notes/.
      - stability at every corner; tests/test_settled.py.
 
 As built, in `signoff sim` runs at the five corners on the schematic: supply current 36.1 to 54.0 uA
-(43.4 uA at tt), MS at 13.5 to 18.3 uA at no load and 6.9 to 12.4 uA at 20 uA, pm_local at least
+(43.4 uA at tt), MS at 13.5 to 18.3 uA at no load and 6.9 to 12.4 uA at 20 uA (11.8 and 5.25 uA at
+mean minus 3 sigma of 20 samples at ss_hot), pm_local at least
 56.9 deg (ff_cold, 2 pF, no load), pm_main at least 69.7 deg, the load step's excursion at most
 35.2 mV, the dips' peak at most 1.282 V with 1 and 10 us edges, the 10 us ramp's wake-up at most
 19.0 us, and MB's peak up to 93 uA at PD release (ff_cold, 20 pF). The aim of 40 uA at tt is not
