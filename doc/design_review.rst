@@ -304,3 +304,176 @@ the benches at the five corners, and by reading the datasheet. The findings and 
        27 and 150 C; 50 ns step bounds in the runs that only wait; a virtual environment for Python.
      - tests/test_shortening.py (every figure of the old and new benches, with its tolerance);
        tests/test_tcsweep.py; the CI run's CPU time.
+
+
+Plan for the class AB output source
+-----------------------------------
+
+MB carried a fixed 44 uA, sized for 20 uA of load at ss_hot, which MS burnt at no load (55.3 uA at
+tt, 64.3 uA at ff_hot). After a supply dip to 1.4 V, MB came back at full current while X sat at
+0.055 V and VG was wound up by 0.11 V, and VREF overshot to 1.48 V. We split MB into a fixed part
+and a part that follows the local loop, and key the VG clamp to MS instead of MF.
+
+- Fixed part MB: 8 units of the flat PZ (16 uA at tt), enough for the core, the string and I_F at
+  every corner.
+- Servoed part MBS = 25 (I_CAP - I_MS/8.3). I_CAP is one PZ unit (2.03 uA) sunk by an NMOS diode M,
+  from which a replica of MS (gate X, 1/8.3) steals. M is mirrored to a PMOS diode SG and 25 times
+  into MBS, on the cascode's source YB. When X rises, MS sinks more and MBS sources less, so the
+  step's current comes from X within the local loop. The servo's error reaches MS divided by 1 + 3,
+  so its devices are short (PMOS L = 0.5 um) and SG's pole stays far above the local crossover.
+- Bounds: MBS is at most 25 I_CAP = 51 uA (X at VSS) and nothing once MS carries 17 uA. It is at
+  zero in sleep (PZ at VDD, M and SG shunted) and while STARVED (M to VSS).
+- The VG clamp now trips at MS below 2.5 uA instead of MF below 1 uA. In dropout it lifts the
+  amplifier's HOLD until MS carries 2.5 uA, so X stays near its regulated level and VG equals
+  VREF - Vsg(MF at I_F). VG then cannot wind up. When the supply returns, the servo reads a bounded
+  error and MS is already conducting.
+- The servo is not parked while the clamp acts. At 20 uA of load the fixed part is below the load,
+  so a servo parked by the clamp would hold VREF low for good. The clamp keeps X in regulation
+  instead, and the cap bounds MB where X starts from VSS (PD release, ramps).
+- The local loop is broken at X at every gate that X drives (MS, the servo's replica, the clamp's
+  comparator), so the push-pull path lies inside the measured loop. The main loop is still broken at
+  VG, the only net from the amplifier into the output stage.
+
+.. list-table:: Budget (hand estimates, tt unless named)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Estimate
+     - Limit or aim
+   * - Supply current: bias 4, amplifier 5.3, cascode and clamp 1.8, I_CAP and SG 2.3,
+       MB 24 (MS 13.7 at no load)
+     - 37 uA at tt, at most 45 uA at ff_hot
+     - 60 uA at every corner, aim 40 at tt
+   * - MB's peak: 16 + 51 uA with X at VSS, 59 uA with MS held at 2.5 uA
+     - 67 uA
+     - printed (mb_peak_ua)
+   * - MS at no load and at 20 uA, ss_hot: (I_MB,fixed + 25 I_CAP - need - load) / 4
+     - 12.3 and 7.3 uA
+     - at least 5 uA at 20 uA
+   * - MS at 20 uA under mismatch, ss_hot: sigma of 61 uA of mirrors (3%) divided by 4
+     - 0.45 uA sigma, 5.9 uA at mean minus 3 sigma
+     - at least 5 uA
+   * - Main loop: the follower's gain is unchanged
+     - crossover 80 to 150 kHz, margin above 65 deg at 2 and 20 pF
+     - 50 deg
+   * - Local loop: output transconductance gm_MS times 4 below SG's pole (10 MHz with 0.3 uA in SG,
+       at no load) and M's (80 MHz)
+     - crossover 2 to 5 MHz, margin above 55 deg at 2 and 20 pF
+     - 50 deg
+   * - Headroom at 2.7 V, -40 C: MBS (W/L 20 at 0.5 um) needs 0.15 V of VSD beside MB's 0.5 V;
+       MBCAS at up to 60 uA loses about 60 mV of it
+     - 0.3 V left on MB, 0.2 V on MBS
+     - saturation
+   * - Up-step from no load, 2 pF, ss_hot: MS 12.3 to 7.3 uA moves X by n VT ln(12.3/7.3) = 27 mV;
+       X slews at I_F/Cc = 0.6 V/us, 45 ns of the 100 ns edge
+     - 30 mV
+     - 36 mV
+
+Class AB source as built
+------------------------
+
+The build departed from the plan where a run showed the plan's case failing. Each departure is
+listed below with its note in notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The planned servo, 25 (I_CAP - I_MS/8.3) from one PZ unit, put SG's pole (0.3 uA in its diode)
+       near the local crossover: pm_local 11 deg at tt, 2 pF, no load.
+     - serious
+     - Servo 10 (I_CAP - I_MS/5) from two PZ units, about 1 uA in SG at no load, MBS 16u/0.5u, and
+       10 pF of cmim on VREF inside the macro (class-ab-local-margin.md).
+     - pm_local and pm_main at 2, 6 and 20 pF, 0 and 20 uA.
+   * - B2
+     - The clamp keyed to MS trips at wake while VREF is below Vsg of MF, and winds N1 up: the 10 us
+       ramp's wake-up at ss_cold, 20 pF, took 21.5 us.
+     - serious
+     - The MS trip is held off while STARVED is high (clamp-wake-windup.md).
+     - wakeup_ramp, wakeup_ramp_ss_27c.
+   * - B3
+     - The clamp keyed to MS alone misses VG winding up while the starved-stage detector is undecided
+       near 1.6 V: the dips peaked at 1.32 V at ss_cold.
+     - serious
+     - The MF trip is kept beside the MS trip, both on RELAY (dip-16-starved-chatter.md).
+     - dips_peak, dips_peak_slow_edges.
+   * - B4
+     - With a servo of gain 1 the up-step still moved VREF by 46.8 mV at ss_hot, 2 pF.
+     - serious
+     - Servo gain 2 (B1's servo): MS moves from 13.8 to 7.2 uA and X by half as much
+       (load-step-excursion.md).
+     - load_step_up_excursion, load_step_down_excursion.
+   * - B5
+     - Nodesets on the clamp's nodes, at the rails, sent the loop gain's operating point to NaN at tt.
+     - minor
+     - Nodes within 50 mV of a rail get no nodeset (malgap/settled.py, with its test).
+     - stability at every corner; tests/test_settled.py.
+
+As built, in `signoff sim` runs at the five corners on the schematic: supply current 36.1 to 54.0 uA
+(43.4 uA at tt), MS at 13.5 to 18.3 uA at no load and 6.9 to 12.4 uA at 20 uA (11.8 and 5.25 uA at
+mean minus 3 sigma of 20 samples at ss_hot), pm_local at least
+56.9 deg (ff_cold, 2 pF, no load), pm_main at least 69.7 deg, the load step's excursion at most
+35.2 mV, the dips' peak at most 1.282 V with 1 and 10 us edges, the 10 us ramp's wake-up at most
+19.0 us, and MB's peak up to 93 uA at PD release (ff_cold, 20 pF). The aim of 40 uA at tt is not
+reached: the servo's two PZ units and SG's diode cost about 5 uA, which B1 needed.
+
+Review of the class AB source by reading
+----------------------------------------
+
+The plan and the circuit as built were reviewed by reading and hand calculation only, with no
+simulation, against the specification and the second landing's findings. The reviewer worked
+headroom, the servo's bound in dropout, at PD release, on the 10 us ramp and in the starved window,
+the load step, both loops' breaks, the floor under mismatch, start-up with the servo at zero, sleep and
+the supply current at the fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Load step at ss_hot, 2 pF, under mismatch: the servo's 1u/1u mirrors (XMMD, XMMN) give about
+       1.9 uA of sigma in MBS, 0.65 uA in MS, so the excursion (35.2 mV without mismatch) moves by
+       about 2.7 mV a sigma against 0.8 mV of margin; MS's floor at 20 uA is 5.25 uA at mean less
+       3 sigma, not the budget's 5.9 uA.
+     - serious
+     - Not built: more PZ units in the fixed part and 2u/2u servo mirrors, with pm_local checked
+       again at ff_cold, 2 pF.
+     - load_step_mismatch (20 samples at ss_hot, 2 pF), on the pending list until it is met.
+   * - Q2
+     - While STARVED parks the servo, MB is its fixed 16 uA, below the circuit's need plus 20 uA of
+       load: with the dips' 60 kohm VREF droops to about 0.7 V near a 1.6 V supply.
+     - minor
+     - Not changed: the droop lies below the specification's supply range, and the dips' rows hold
+       the peak and the lowest VREF.
+     - dips_peak, dips_lowest, dip_lowest_*.
+   * - Q3
+     - The budget's numbers differ from the circuit as built: about 43 uA at tt (not 37), up to
+       55 uA at ff_hot, MB's peak about 57 uA in regulation.
+     - minor
+     - The figures as built are given above, from the runs.
+     - iq_every_corner, mb_peak_*.
+   * - Q4
+     - STARVED and HOLD also cross from the amplifier into the output stage; the path VREF, VB, N0,
+       STARVED, MBS is never inside a loop break.
+     - minor
+     - In regulation STARVED sits near VSS and the clamp's HOLD device is off, so that path has no
+       gain; the detector's hysteresis keeps it from resting near its trip.
+     - detector rows of malgap_amp; stability at every corner.
+
+Checked and sound: MB's headroom at ss, 2.7 V, -40 C (about 0.40 V against 0.23 V of saturation); the
+servo's bound (at most 10 I_CAP, about 41 uA, parked in sleep and while STARVED, with no integrator to
+wind up); PD release and dropout at 1.4 V with VG held near its regulated level; the breaks of the local
+loop at every gate that X drives; start-up with the servo at zero (the fixed 16.2 uA exceeds the
+circuit's need at ss_hot); every branch off in sleep; the supply current at or below about 55 uA.
