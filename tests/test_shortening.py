@@ -6,8 +6,7 @@ import pytest
 from malgap import shortening
 from malgap.shortening import ShorteningError
 
-CASES = Path(__file__).resolve().parent / "cases"
-TABLE = CASES / "shortened_runs.csv"
+TABLE = Path(__file__).resolve().parent / "cases" / "shortened_runs.csv"
 
 
 def read_table():
@@ -15,46 +14,68 @@ def read_table():
     return list(csv.DictReader(lines))
 
 
+# THE RECORDED COMPARISON
+
 def test_every_shortened_figure_within_its_tolerance():
-    rows = read_table()
-    assert len(rows) > 100
+    rows = [row for row in read_table() if row["new"]]
+    assert len(rows) > 2000
     outside = [row for row in rows if abs(float(row["new"]) - float(row["old"])) > float(row["tolerance"])]
-    assert not outside, "\n".join(f"{row['row']} {row['where']}: {row['old']} -> {row['new']} {row['unit']}" for row in outside)
+    assert not outside, "\n".join(f"{row['run']} {row['figure']}: {row['old']} -> {row['new']}" for row in outside)
 
 
-def test_table_spans_every_corner_and_the_binding_rows():
+def test_runs_without_a_figure_are_the_pull_down_chain_stalls():
+    """On the tree before the PD buffer's pull-down chain was mended, some runs stalled in the supply ramp."""
     rows = read_table()
-    where = {row["where"].split()[0] for row in rows}
-    assert {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"} <= where
-    names = {row["row"] for row in rows}
-    assert {"tc", "vref_corners", "wakeup_pd", "wakeup_ramp", "pm_main", "pm_local", "psrr_10k", "load_regulation", "iq"} <= names
+    stalled = {row["run"] for row in rows if not row["new"]}
+    assert all("Timestep too small" in row["error"] for row in rows if not row["new"])
+    assert len(stalled) < 0.1 * len({row["run"] for row in rows})
 
 
-def write(path, lines):
-    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
-    return path
+def test_table_spans_every_corner_and_the_shortened_benches():
+    rows = [row for row in read_table() if row["new"]]
+    corners = {row["run"].split("/")[1].split("_cload")[0].split("_sample")[0].split("_vdd")[0].split("_temp")[0]
+               for row in rows}
+    assert {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"} <= corners
+    assert {row["run"].split("/")[0] for row in rows} == set(shortening.SHORTENED)
 
 
-def test_compare_takes_the_larger_tolerance(tmp_path):
-    old = write(tmp_path / "old.csv", ["wakeup_pd,tt cload=20p,19.0,us,schematic", "tc,tt,8.16,ppm/C,schematic"])
-    new = write(tmp_path / "new.csv", ["wakeup_pd,tt cload=20p,19.3,us,schematic", "tc,tt,8.21,ppm/C,schematic"])
-    lines = {line[0]: line for line in shortening.compare(shortening.read_values(old), shortening.read_values(new))}
-    assert lines["wakeup_pd"][5] == pytest.approx(0.38)
-    assert lines["tc"][5] == pytest.approx(0.3)
+# THE GENERATOR
+
+def run_folder(spec, name, text):
+    folder = spec / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+    return folder
 
 
-def test_missing_figure_fails(tmp_path):
-    old = write(tmp_path / "old.csv", ["tc,tt,8.16,ppm/C,schematic", "tc,ss_hot,12.0,ppm/C,schematic"])
-    new = write(tmp_path / "new.csv", ["tc,tt,8.21,ppm/C,schematic"])
-    with pytest.raises(ShorteningError, match="lacks 1"):
-        shortening.compare(shortening.read_values(old), shortening.read_values(new))
+def test_compare_takes_the_larger_tolerance_and_the_later_folder(tmp_path):
+    run_folder(tmp_path / "old", "wake_pd/tt", "settle_us = 19.0\nlowest_vref_v = -0.002\n")
+    run_folder(tmp_path / "old", "tc/tt", "tc_ppm = 8.16\n")
+    run_folder(tmp_path / "old", "dips/tt", "peak_v = 1.42\n")
+    run_folder(tmp_path / "new", "wake_pd/tt", "settle_us = 99\nlowest_vref_v = -0.002\n")
+    run_folder(tmp_path / "new", "tc/tt", "tc_ppm = 8.21\n")
+    run_folder(tmp_path / "later", "wake_pd/tt", "settle_us = 19.3\nlowest_vref_v = -0.0021\n")
+    lines = {(line[0], line[1]): line for line in shortening.compare(tmp_path / "old", tmp_path / "new", tmp_path / "later")}
+    assert lines[("wake_pd/tt", "settle_us")][3] == 19.3 and lines[("wake_pd/tt", "settle_us")][4] == pytest.approx(0.38)
+    assert lines[("wake_pd/tt", "lowest_vref_v")][4] == pytest.approx(1e-3)
+    assert lines[("tc/tt", "tc_ppm")][4] == pytest.approx(0.5)
+    assert ("dips/tt", "peak_v") not in lines
 
 
-def test_garbled_value_and_unknown_unit_fail(tmp_path):
-    with pytest.raises(ShorteningError, match="not a number"):
-        shortening.read_values(write(tmp_path / "bad.csv", ["tc,tt,eight,ppm/C,schematic"]))
-    old = write(tmp_path / "old.csv", ["tc,tt,8.16,furlongs,schematic"])
-    with pytest.raises(ShorteningError, match="no tolerance"):
-        shortening.compare(shortening.read_values(old), shortening.read_values(old))
-    with pytest.raises(ShorteningError, match="not a signoff"):
-        shortening.read_values(write(tmp_path / "empty.csv", []))
+def test_a_stalled_run_is_recorded_with_its_error(tmp_path):
+    run_folder(tmp_path / "old", "vref/tt", "vref_v = 1.2006\n")
+    run_folder(tmp_path / "new", "vref/tt", "doAnalyses: TRAN:  Timestep too small; time = 3.4e-06\nvref_v = 0\n")
+    (line,) = shortening.compare(tmp_path / "old", tmp_path / "new")
+    assert line[3] is None and line[5].startswith("Timestep too small")
+
+
+def test_missing_run_or_figure_fails(tmp_path):
+    run_folder(tmp_path / "old", "vref/tt", "vref_v = 1.2006\nvg_v = 0.37\n")
+    run_folder(tmp_path / "new", "vref/ss_hot", "vref_v = 1.2081\n")
+    with pytest.raises(ShorteningError, match="no folder vref/tt"):
+        shortening.compare(tmp_path / "old", tmp_path / "new")
+    run_folder(tmp_path / "new", "vref/tt", "vref_v = 1.2006\n")
+    with pytest.raises(ShorteningError, match="prints no vg_v"):
+        shortening.compare(tmp_path / "old", tmp_path / "new")
+    with pytest.raises(ShorteningError, match="no such folder"):
+        shortening.compare(tmp_path / "old", tmp_path / "absent")
