@@ -18,12 +18,31 @@ XMSOURCE OUT PB VDD VDD sg13_hv_pmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u p
 
 * STARVED FIRST STAGE
 * Below a supply of about 1.7 V the tail runs out of headroom while MB and the follower still run.
-* STARVED rises once N0 carries less than 70% of its 1.25 uA, and then holds VG low (VREF at
-* Vsg of MF) and parks N1 on N0, so the VG clamp cannot wind N1 up.
-XMDETN STARVED N0 VSS VSS sg13_hv_nmos w=6u l=24u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ quarter of the mirror diode, 0.31 uA
-XMDETP STARVED PZ VDD VDD sg13_hv_pmos w=1u l=9u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ tail replica, 0.22 uA
+* A current comparator on DET weighs a copy of N0's current against a replica of the tail. While
+* the first stage is starved, STARVED holds VG low (VREF at Vsg of MF) and parks N1 near its
+* regulated level, so the VG clamp cannot wind N1 up.
+* Hysteresis: while starved, XMHYS adds to the replica, so the detector trips at 60% of the first
+* stage's current and releases at 78 to 80% (benches/blocks/detector.sp, extracted, every corner).
+* Without it DET sat between the rails while the supply crossed the threshold, and VG was released
+* and pulled down several times.
+XMDETN DET N0 VSS VSS sg13_hv_nmos w=6u l=24u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ quarter of the mirror diode, 0.31 uA at full current
+XMDETP DET PZ VDD VDD sg13_hv_pmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ tail replica, 0.20 uA; 40 um2 for a small spread
+XMHYS HYS PZ VDD VDD sg13_hv_pmos w=1u l=60u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.06 uA more while starved
+XMHYSON DET STARVEDB HYS VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ on while starved
+* two inverters give STARVED full swing and a fast edge
+XMINV1P STARVEDB DET VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long: little crossbar current while DET moves
+XMINV1N STARVEDB DET VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMINV2P STARVED STARVEDB VDD VDD sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives XMPULLVG, XMPARK and the port
+XMINV2N STARVED STARVEDB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPULLVG OUT STARVED VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ beats MSOURCE's 2.5 uA
-XMPARK N1 STARVED N0 VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ a few hundred kohm, N1 follows N0 within a microsecond
+* N1 parks on a diode of its own, not on N0: the clamp's 5 uA, sent into N0, raised the detector's
+* copy and released it before VREF was up, and the clamp then wound N1 up (3 to 5 us lost at wake).
+* The diode runs at a tenth of the mirror's density, so N1 parks about 0.15 V low and VG steps up
+* towards its regulated level at release.
+XMPARK N1 STARVED PARK VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ switch, a few kohm with STARVED at VDD
+XMPARKD PARK PARK VSS VSS sg13_hv_nmos w=24u l=6u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u  $ W/L 4, low: takes the clamp's 5 uA with little rise
+XMPARKB PARKS PZ VDD VDD sg13_hv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.5 uA, only while starved
+XMPARKON PARK STARVEDB PARKS VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ on while starved
 
 * MILLER COMPENSATION
 XRZERO OUT CZERO VSS rppd w=2u l=115u  $ about 1/gm of the output stage
@@ -35,8 +54,8 @@ XMSLEEPN0 N0 PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * A tail parked at VDD dragged VA and VB below ground through the pair's gate charge at release,
 * and a tail shunt to VSS did the same on the way into sleep, while the pair still conducted.
 XMSLEEPN1 N1 PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
-* STARVED would float in sleep, with XMDETP and XMDETN both off
-XMSLEEPSTARVED STARVED PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
+* DET would float in sleep, with XMDETP and XMDETN both off
+XMSLEEPDET DET PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 XMSLEEPPB PB PDBI VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 
 .ends malgap_amp

@@ -13,15 +13,24 @@ DEVICES = {
     "MLOADB": ("nmos", 24, 24, 2, "N1 N0 VSS VSS"),
     "MGAIN": ("nmos", 16, 8, 2, "OUT N1 VSS VSS"),
     "MSOURCE": ("pmos", 10, 8, 1, "OUT PB VDD VDD"),
-    "MDETN": ("nmos", 6, 24, 1, "STARVED N0 VSS VSS"),
-    "MDETP": ("pmos", 1, 9, 1, "STARVED PZ VDD VDD"),
+    "MDETN": ("nmos", 6, 24, 1, "DET N0 VSS VSS"),
+    "MDETP": ("pmos", 2, 20, 1, "DET PZ VDD VDD"),
+    "MHYS": ("pmos", 1, 60, 1, "HYS PZ VDD VDD"),
+    "MHYSON": ("pmos", 1, 1, 1, "DET STARVEDB HYS VDD"),
+    "MINV1P": ("pmos", 1, 2, 1, "STARVEDB DET VDD VDD"),
+    "MINV1N": ("nmos", 1, 2, 1, "STARVEDB DET VSS VSS"),
+    "MINV2P": ("pmos", 2, 1, 1, "STARVED STARVEDB VDD VDD"),
+    "MINV2N": ("nmos", 1, 1, 1, "STARVED STARVEDB VSS VSS"),
     "MPULLVG": ("nmos", 2, 1, 1, "OUT STARVED VSS VSS"),
-    "MPARK": ("nmos", 1, 1, 1, "N1 STARVED N0 VSS"),
+    "MPARK": ("nmos", 1, 1, 1, "N1 STARVED PARK VSS"),
+    "MPARKD": ("nmos", 24, 6, 2, "PARK PARK VSS VSS"),
+    "MPARKB": ("pmos", 1, 4, 1, "PARKS PZ VDD VDD"),
+    "MPARKON": ("pmos", 1, 1, 1, "PARK STARVEDB PARKS VDD"),
     "RZERO": ("rppd", 2, 115, 1, "OUT CZERO VSS"),
     "CMILLER": ("cmim", 41, 41, 1, "CZERO N1"),
     "MSLEEPN0": ("nmos", 1, 1, 1, "N0 PDI VSS VSS"),
     "MSLEEPN1": ("nmos", 1, 1, 1, "N1 PDI VSS VSS"),
-    "MSLEEPSTARVED": ("nmos", 1, 1, 1, "STARVED PDI VSS VSS"),
+    "MSLEEPDET": ("nmos", 1, 1, 1, "DET PDI VSS VSS"),
     "MSLEEPPB": ("pmos", 1, 1, 1, "PB PDBI VDD VDD"),
 }
 
@@ -38,10 +47,11 @@ GROUPS = {
 # ROWS
 # bottom to top: the net of the row's well (VSS: substrate, no well), then its items, transistors first
 ROWS = [
-    ("VSS", ["mirror/0", "MPARK", "MPULLVG", "MSLEEPSTARVED"]),
-    ("VSS", ["mirror/1", "MSLEEPN0", "MSLEEPN1", "MGAIN"]),
+    ("VSS", ["mirror/0", "MPARK", "MPULLVG", "MSLEEPDET", "MINV1N", "MINV2N"]),
+    ("VSS", ["mirror/1", "MSLEEPN0", "MSLEEPN1", "MGAIN", "MPARKD"]),
     ("VSS", ["RZERO"]),
     ("VDD", ["MTAIL", "MSOURCE", "MDETP", "MSLEEPPB", "CMILLER"]),
+    ("VDD", ["MHYS", "MHYSON", "MINV1P", "MINV2P", "MPARKB", "MPARKON"]),
     ("TAIL", ["pair/0"]),
     ("TAIL", ["pair/1"]),
 ]
