@@ -37,7 +37,7 @@ XMINV2N STARVED STARVEDB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p p
 XMPULLVG OUT STARVED VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ beats MSOURCE's 2.5 uA
 * N1 parks on a diode of its own, not on N0: the clamp's 5 uA, sent into N0, raised the detector's
 * copy and released it before VREF was up, and the clamp then wound N1 up (3 to 5 us lost at wake).
-* The diode runs at a tenth of the mirror's density, so N1 parks about 0.15 V low and VG steps up
+* The diode runs at a tenth of the mirror's density, so N1 parks 0.15 to 0.25 V low and VG steps up
 * towards its regulated level at release.
 XMPARK N1 STARVED PARK VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ switch, a few kohm with STARVED at VDD
 XMPARKD PARK PARK VSS VSS sg13_hv_nmos w=24u l=6u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u  $ W/L 4, low: takes the clamp's 5 uA with little rise
