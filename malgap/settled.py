@@ -58,8 +58,14 @@ def power_up(circuit):
     return f"{circuit}\n.control\n{POWER_UP}\nwrnodev nodeset.txt\n.endc\n.end\n"
 
 
-def small_signal(circuit, control):
-    return f"{circuit}\n.include nodeset.inc\n{control}\n.end\n"
+# The operating point is found by gmin stepping from the nodesets. With the amplifier's detector
+# latch that stepping failed on one of the four psrr runs at tt; a second try with a gmin of 1e-10 S
+# finds it (VREF moves by 0.04 mV there).
+RETRY_OPTIONS = ".option gmin=1e-10"
+
+
+def small_signal(circuit, control, options=""):
+    return f"{circuit}\n{options + chr(10) if options else ''}.include nodeset.inc\n{control}\n.end\n"
 
 
 TROUBLE = r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted"
@@ -108,7 +114,11 @@ def run(folder, circuit, control):
         raise SettleError("the power-up run wrote no node voltages")
     nodesets = block_nodesets((folder / "nodeset.txt").read_text())
     (folder / "nodeset.inc").write_text(nodesets)
-    return ngspice(folder, "small_signal", small_signal(circuit, control))
+    try:
+        return ngspice(folder, "small_signal", small_signal(circuit, control))
+    except SettleError as error:
+        print(f"note: {error}; tried again with {RETRY_OPTIONS}", file=sys.stderr)
+        return ngspice(folder, "small_signal_retry", small_signal(circuit, control, RETRY_OPTIONS))
 
 
 def environment_parameters():

@@ -78,3 +78,8 @@ def test_nodesets_of_inner_nodes_only_fail():
 def test_an_unreadable_initial_condition_fails():
     with pytest.raises(settled.SettleError, match="unreadable"):
         settled.block_nodesets(".ic v(vref) = 1.2\n.ic vref 1.2\n")
+
+
+def test_small_signal_retry_options_before_the_nodesets():
+    text = settled.small_signal("circuit", ".control\n.endc", settled.RETRY_OPTIONS)
+    assert f"circuit\n{settled.RETRY_OPTIONS}\n.include nodeset.inc\n.control" in text
