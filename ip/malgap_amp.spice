@@ -19,7 +19,7 @@ XMSOURCE OUT PB VDD VDD sg13_hv_pmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u p
 * STARVED FIRST STAGE
 * Below a supply of about 1.7 V the tail runs out of headroom while MB and the follower still run.
 * A current comparator on DET weighs a copy of N0's current against a replica of the tail. While
-* the first stage is starved, DET holds VG low (VREF at Vsg of MF) and STARVED parks N1 near its
+* the first stage is starved, STARVED holds VG low (VREF at Vsg of MF) and parks N1 near its
 * regulated level, so the VG clamp cannot wind N1 up.
 * Hysteresis: while starved, XMHYS adds to the replica, so the detector trips at 49% of the first
 * stage's current and releases at 74 to 76% (benches/blocks/detector.sp, extracted, every corner).
@@ -31,15 +31,17 @@ XMDETN DET N0 VSS VSS sg13_hv_nmos w=6u l=24u ng=1 ad=2.04p as=2.04p pd=12.68u p
 XMDETP DET PZ VDD VDD sg13_hv_pmos w=2u l=24u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ tail replica, 0.16 uA; 48 um2 for a small spread
 XMHYS HYS PZ VDD VDD sg13_hv_pmos w=1u l=36u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.08 uA more while starved
 XMHYSON DET STARVEDB HYS VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ on while starved
-* Two inverters give STARVED full swing for XMPARK and the port. Operating points (the small-signal
-* runs' gmin stepping pulls every node to VSS) failed at tt with XMHYSON and XMPARKON on a weakly
-* driven STARVEDB, and with XMPULLVG on the inverters' output, so XMINV1P is strong, XMINV2P weak,
-* and XMPULLVG hangs on DET.
+* Two inverters give STARVED full swing and a fast edge: XMPULLVG on DET itself held VG half on
+* for 8 us while DET crossed the rails slowly near 1.6 V, and VREF overshot to 1.35 V on the 1 ms
+* ramp. XMHYSON and XMPARKON are on with STARVEDB low, where gmin stepping pulls every node: with a
+* weak XMINV1P the small-signal runs' operating point failed (psrr at tt), so XMINV1P is strong and
+* XMINV2P weak. The latch can still stall gmin stepping; malgap/settled.py then finds the operating
+* point by a transient.
 XMINV1P STARVEDB DET VDD VDD sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ strong: STARVEDB settles at VDD first
 XMINV1N STARVEDB DET VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long: little crossbar current while DET moves
 XMINV2P STARVED STARVEDB VDD VDD sg13_hv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ weak: STARVED settles at VSS first
-XMINV2N STARVED STARVEDB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives XMPARK and the port
-XMPULLVG OUT DET VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ beats MSOURCE's 2.5 uA
+XMINV2N STARVED STARVEDB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives XMPULLVG, XMPARK and the port
+XMPULLVG OUT STARVED VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ beats MSOURCE's 2.5 uA
 * N1 parks on a diode of its own, not on N0: the clamp's 5 uA, sent into N0, raised the detector's
 * copy and released it before VREF was up, and the clamp then wound N1 up (3 to 5 us lost at wake).
 * The diode runs at a twentieth of the mirror's density, so N1 parks 0.15 to 0.3 V low and VG steps

@@ -21,7 +21,7 @@ DEVICES = {
     "MINV1N": ("nmos", 1, 2, 1, "STARVEDB DET VSS VSS"),
     "MINV2P": ("pmos", 1, 4, 1, "STARVED STARVEDB VDD VDD"),
     "MINV2N": ("nmos", 2, 1, 1, "STARVED STARVEDB VSS VSS"),
-    "MPULLVG": ("nmos", 2, 1, 1, "OUT DET VSS VSS"),
+    "MPULLVG": ("nmos", 2, 1, 1, "OUT STARVED VSS VSS"),
     "MPARK": ("nmos", 1, 1, 1, "N1 STARVED PARK VSS"),
     "MPARKD": ("nmos", 24, 6, 2, "PARK PARK VSS VSS"),
     "MPARKB": ("pmos", 1, 8, 1, "PARKS PZ VDD VDD"),

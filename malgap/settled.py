@@ -59,13 +59,15 @@ def power_up(circuit):
 
 
 # The operating point is found by gmin stepping from the nodesets. With the amplifier's detector
-# latch that stepping failed on one of the four psrr runs at tt; a second try with a gmin of 1e-10 S
-# finds it (VREF moves by 0.04 mV there).
-RETRY_OPTIONS = ".option gmin=1e-10"
+# latch that stepping can fail (one or two of the four psrr runs at tt); a second try finds it by
+# ngspice's transient operating point instead, the supply ramped over 10 us as in the power-up.
+RETRY_CONTROL = "optran 1 1 1 20n 60u 10u"
 
 
-def small_signal(circuit, control, options=""):
-    return f"{circuit}\n{options + chr(10) if options else ''}.include nodeset.inc\n{control}\n.end\n"
+def small_signal(circuit, control, retry=False):
+    if retry:
+        control = re.sub(r"(?i)^\.control\s*\n", lambda match: match[0] + RETRY_CONTROL + "\n", control, count=1)
+    return f"{circuit}\n.include nodeset.inc\n{control}\n.end\n"
 
 
 TROUBLE = r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted"
@@ -117,8 +119,8 @@ def run(folder, circuit, control):
     try:
         return ngspice(folder, "small_signal", small_signal(circuit, control))
     except SettleError as error:
-        print(f"note: {error}; tried again with {RETRY_OPTIONS}", file=sys.stderr)
-        return ngspice(folder, "small_signal_retry", small_signal(circuit, control, RETRY_OPTIONS))
+        print(f"note: {error}; tried again with {RETRY_CONTROL}", file=sys.stderr)
+        return ngspice(folder, "small_signal_retry", small_signal(circuit, control, retry=True))
 
 
 def environment_parameters():

@@ -80,6 +80,7 @@ def test_an_unreadable_initial_condition_fails():
         settled.block_nodesets(".ic v(vref) = 1.2\n.ic vref 1.2\n")
 
 
-def test_small_signal_retry_options_before_the_nodesets():
-    text = settled.small_signal("circuit", ".control\n.endc", settled.RETRY_OPTIONS)
-    assert f"circuit\n{settled.RETRY_OPTIONS}\n.include nodeset.inc\n.control" in text
+def test_small_signal_retry_finds_the_operating_point_by_transient():
+    text = settled.small_signal("circuit", ".control\nop\n.endc", retry=True)
+    assert f".include nodeset.inc\n.control\n{settled.RETRY_CONTROL}\nop\n.endc" in text
+    assert settled.RETRY_CONTROL not in settled.small_signal("circuit", ".control\nop\n.endc")
