@@ -33,11 +33,11 @@ XMHYS HYS PZ VDD VDD sg13_hv_pmos w=1u l=36u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XMHYSON DET STARVEDB HYS VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ on while starved
 * Two inverters give STARVED full swing and a fast edge: XMPULLVG on DET itself held VG half on
 * for 8 us while DET crossed the rails slowly near 1.6 V, and VREF overshot to 1.35 V on the 1 ms
-* ramp. XMHYSON and XMPARKON are on with STARVEDB low, where gmin stepping pulls every node: with a
-* weak XMINV1P the small-signal runs' operating point failed (psrr at tt), so XMINV1P is strong and
-* XMINV2P weak. The latch can still stall gmin stepping; malgap/settled.py then finds the operating
-* point by a transient.
-XMINV1P STARVEDB DET VDD VDD sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ strong: STARVEDB settles at VDD first
+* ramp. XMINV1P is weak: a strong one (4u/1u) raised the trip level on DET, and on the 10 us ramp at
+* ss_hot, 20 pF, the detector no longer caught the start-up, so the clamp wound N1 up (19.7 us).
+* The latch can stall the gmin stepping of a small-signal run's operating point; XMINV2P is weak, so
+* STARVED settles at VSS first, and malgap/settled.py then finds the point by a transient.
+XMINV1P STARVEDB DET VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ threshold near VDD/2
 XMINV1N STARVEDB DET VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long: little crossbar current while DET moves
 XMINV2P STARVED STARVEDB VDD VDD sg13_hv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ weak: STARVED settles at VSS first
 XMINV2N STARVED STARVEDB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives XMPULLVG, XMPARK and the port

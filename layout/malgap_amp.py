@@ -17,7 +17,7 @@ DEVICES = {
     "MDETP": ("pmos", 2, 24, 1, "DET PZ VDD VDD"),
     "MHYS": ("pmos", 1, 36, 1, "HYS PZ VDD VDD"),
     "MHYSON": ("pmos", 1, 1, 1, "DET STARVEDB HYS VDD"),
-    "MINV1P": ("pmos", 4, 1, 1, "STARVEDB DET VDD VDD"),
+    "MINV1P": ("pmos", 1, 2, 1, "STARVEDB DET VDD VDD"),
     "MINV1N": ("nmos", 1, 2, 1, "STARVEDB DET VSS VSS"),
     "MINV2P": ("pmos", 1, 4, 1, "STARVED STARVEDB VDD VDD"),
     "MINV2N": ("nmos", 2, 1, 1, "STARVED STARVEDB VSS VSS"),
