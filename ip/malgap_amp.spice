@@ -21,12 +21,13 @@ XMSOURCE OUT PB VDD VDD sg13_hv_pmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u p
 * A current comparator on DET weighs a copy of N0's current against a replica of the tail. While
 * the first stage is starved, STARVED holds VG low (VREF at Vsg of MF) and parks N1 near its
 * regulated level, so the VG clamp cannot wind N1 up.
-* Hysteresis: while starved, XMHYS adds to the replica, so the detector trips at 49% of the first
-* stage's current and releases at 74 to 76% (benches/blocks/detector.sp, extracted, every corner).
+* Hysteresis: while starved, XMHYS adds to the replica, so the detector trips at 46 to 51% of the
+* first stage's current and releases at 73 to 79% (benches/blocks/detector.sp, extracted, every
+* corner, 20 mismatch samples each).
 * Without hysteresis DET sat between the rails while the supply crossed the threshold, and VG was
 * released and pulled down several times. Released, VREF rises and lifts VA and VB, which takes about
 * 20% from the tail near the threshold: with 18% of hysteresis the detector tripped once more on the
-* 1 ms ramp, so it has 25%.
+* 1 ms ramp, so it has 25 to 30%.
 XMDETN DET N0 VSS VSS sg13_hv_nmos w=6u l=24u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ quarter of the mirror diode, 0.31 uA at full current
 XMDETP DET PZ VDD VDD sg13_hv_pmos w=2u l=24u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ tail replica, 0.16 uA; 48 um2 for a small spread
 XMHYS HYS PZ VDD VDD sg13_hv_pmos w=1u l=36u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.08 uA more while starved

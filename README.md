@@ -46,8 +46,8 @@ input pair carries nothing and cannot drag VA and VB below ground when PD change
 follower already run while the first stage's tail has no headroom. A detector in the amplifier compares a
 copy of the mirror's current with a replica of the tail and, while the first stage is starved, holds VG
 at VSS (VREF then sits near 0.95 V) and parks N1 on a diode of its own just below its regulated level, so
-nothing winds up before the loop takes over. It trips at 49% of the first stage's current and releases at
-75%, so it cannot chatter while the supply crosses its threshold.
+nothing winds up before the loop takes over. It trips near 49% of the first stage's current and releases near
+76%, so it cannot chatter while the supply crosses its threshold.
 
 The core's 128 Q2 units leak eight times Q1's collector-substrate current at 150 C. 86 units with their
 collector on VA, held off, give Q1's branch the same junctions, so VREF(T) keeps its bandgap shape up to

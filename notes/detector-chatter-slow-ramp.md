@@ -13,8 +13,11 @@ own node, sat between the rails, so XMPULLVG and XMPARK were half on.
 
 Fix: the comparator node is DET, and XMHYS (1u/36u from PZ, switched in by STARVEDB) adds 0.08 uA to
 the tail replica while the stage is starved; two inverters give STARVED full swing. On the detector's
-block bench (benches/blocks/detector.sp, a 2 mV/us supply fall and rise, extracted layout) it trips at
-49% of the first stage's 1.26 uA and releases at 74 to 76%, at every corner.
+block bench (benches/blocks/detector.sp, a 2 mV/us supply fall and rise, extracted layout, commit
+c70ec80, 20 mismatch samples at each corner) it trips at 46 to 51% of the first stage's 1.24 to 1.30 uA
+and releases at 73 to 79%. The release's sigma is 0.59 to 0.90% of that current, so its mean plus
+3 sigma, at most 80.2% (ss_cold), lies about 20% below the stage's full current; the hysteresis is
+24.6 to 30.1% in every sample. Rows detector_release and detector_hysteresis hold this.
 
 Attempts on the way, each on the same crossing (scratch configuration with the corner ss, fast passives,
 2.7 V, -40 C, outside CI):
