@@ -29,8 +29,11 @@ Figures of the 10 us ramp, extracted layout, `signoff sim signoff/malgap.toml wa
 | ff_hot | 12.69 | 12.69 | 13.12 | 12.45 |
 | ss, 27 C (row wakeup_ramp_ss_27c) | 17.82 | - | 16.23 | 17.26 |
 
-The 17 us aim is missed: 17.11 us at ss_hot, 2 pF, and 17.26 us at ss, 2.7 V, 27 C, 20 pF; the mismatch
-runs are in the report of the change. The rest of the time is the main loop's own settling after
+The 17 us aim is missed: 17.11 us at ss_hot, 2 pF, and 17.26 us at ss, 2.7 V, 27 C, 20 pF. Over 20
+mismatch samples at ss_hot (row wakeup_ramp_mismatch, `--samples 20`): 14.77 to 17.38 us with 2 pF
+(sigma 0.56 us, 11 samples above 17 us) and 14.42 to 19.28 us with 20 pF (sigma 1.36 us, 8 above
+17 us, 4 above 18.7 us). The slowest 20 pF samples are those in which the detector does not catch
+the start-up, so the clamp winds N1 up as before. The rest of the time is the main loop's own settling after
 the release (about 2 us time constant at ss_hot) and the mirror diode N0 charging to its level
 (1.5 to 2 us), which the detector waits for.
 
