@@ -18,12 +18,39 @@ XMSOURCE OUT PB VDD VDD sg13_hv_pmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u p
 
 * STARVED FIRST STAGE
 * Below a supply of about 1.7 V the tail runs out of headroom while MB and the follower still run.
-* STARVED rises once N0 carries less than 70% of its 1.25 uA, and then holds VG low (VREF at
-* Vsg of MF) and parks N1 on N0, so the VG clamp cannot wind N1 up.
-XMDETN STARVED N0 VSS VSS sg13_hv_nmos w=6u l=24u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ quarter of the mirror diode, 0.31 uA
-XMDETP STARVED PZ VDD VDD sg13_hv_pmos w=1u l=9u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ tail replica, 0.22 uA
+* A current comparator on DET weighs a copy of N0's current against a replica of the tail. While
+* the first stage is starved, STARVED holds VG low (VREF at Vsg of MF) and parks N1 near its
+* regulated level, so the VG clamp cannot wind N1 up.
+* Hysteresis: while starved, XMHYS adds to the replica, so the detector trips at 46 to 51% of the
+* first stage's current and releases at 73 to 79% (benches/blocks/detector.sp, extracted, every
+* corner, 20 mismatch samples each).
+* Without hysteresis DET sat between the rails while the supply crossed the threshold, and VG was
+* released and pulled down several times. Released, VREF rises and lifts VA and VB, which takes about
+* 20% from the tail near the threshold: with 18% of hysteresis the detector tripped once more on the
+* 1 ms ramp, so it has 25 to 30%.
+XMDETN DET N0 VSS VSS sg13_hv_nmos w=6u l=24u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ quarter of the mirror diode, 0.31 uA at full current
+XMDETP DET PZ VDD VDD sg13_hv_pmos w=2u l=24u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ tail replica, 0.16 uA; 48 um2 for a small spread
+XMHYS HYS PZ VDD VDD sg13_hv_pmos w=1u l=36u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.08 uA more while starved
+XMHYSON DET STARVEDB HYS VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ on while starved
+* Two inverters give STARVED full swing and a fast edge: XMPULLVG on DET itself held VG half on
+* for 8 us while DET crossed the rails slowly near 1.6 V, and VREF overshot to 1.35 V on the 1 ms
+* ramp. XMINV1P is weak: a strong one (4u/1u) raised the trip level on DET, and on the 10 us ramp at
+* ss_hot, 20 pF, the detector no longer caught the start-up, so the clamp wound N1 up (19.7 us).
+* The latch can stall the gmin stepping of a small-signal run's operating point; XMINV2P is weak, so
+* STARVED settles at VSS first, and malgap/settled.py then finds the point by a transient.
+XMINV1P STARVEDB DET VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ threshold near VDD/2
+XMINV1N STARVEDB DET VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long: little crossbar current while DET moves
+XMINV2P STARVED STARVEDB VDD VDD sg13_hv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ weak: STARVED settles at VSS first
+XMINV2N STARVED STARVEDB VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives XMPULLVG, XMPARK and the port
 XMPULLVG OUT STARVED VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ beats MSOURCE's 2.5 uA
-XMPARK N1 STARVED N0 VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ a few hundred kohm, N1 follows N0 within a microsecond
+* N1 parks on a diode of its own, not on N0: the clamp's 5 uA, sent into N0, raised the detector's
+* copy and released it before VREF was up, and the clamp then wound N1 up (3 to 5 us lost at wake).
+* The diode runs at a twentieth of the mirror's density, so N1 parks 0.15 to 0.3 V low and VG steps
+* up towards its regulated level at release; at a fortieth VREF overshot to 1.32 V on the 1 ms ramp.
+XMPARK N1 STARVED PARK VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ switch, a few kohm with STARVED at VDD
+XMPARKD PARK PARK VSS VSS sg13_hv_nmos w=24u l=6u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u  $ W/L 4, low: takes the clamp's 5 uA with little rise
+XMPARKB PARKS PZ VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.25 uA, only while starved
+XMPARKON PARK STARVEDB PARKS VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ on while starved
 
 * MILLER COMPENSATION
 XRZERO OUT CZERO VSS rppd w=2u l=115u  $ about 1/gm of the output stage
@@ -35,8 +62,8 @@ XMSLEEPN0 N0 PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * A tail parked at VDD dragged VA and VB below ground through the pair's gate charge at release,
 * and a tail shunt to VSS did the same on the way into sleep, while the pair still conducted.
 XMSLEEPN1 N1 PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
-* STARVED would float in sleep, with XMDETP and XMDETN both off
-XMSLEEPSTARVED STARVED PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
+* DET would float in sleep, with XMDETP and XMDETN both off
+XMSLEEPDET DET PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 XMSLEEPPB PB PDBI VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active
 
 .ends malgap_amp

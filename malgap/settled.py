@@ -58,7 +58,15 @@ def power_up(circuit, command=POWER_UP):
     return f"{circuit}\n.control\n{command}\nwrnodev nodeset.txt\n.endc\n.end\n"
 
 
-def small_signal(circuit, control):
+# The operating point is found by gmin stepping from the nodesets. With the amplifier's detector
+# latch that stepping can fail (one or two of the four psrr runs at tt); a second try finds it by
+# ngspice's transient operating point instead, the supply ramped over 10 us as in the power-up.
+RETRY_CONTROL = "optran 1 1 1 20n 60u 10u"
+
+
+def small_signal(circuit, control, retry=False):
+    if retry:
+        control = re.sub(r"(?i)^\.control\s*\n", lambda match: match[0] + RETRY_CONTROL + "\n", control, count=1)
     return f"{circuit}\n.include nodeset.inc\n{control}\n.end\n"
 
 
@@ -122,7 +130,11 @@ def run(folder, circuit, control, command=POWER_UP):
         raise SettleError("the power-up run wrote no node voltages")
     nodesets = block_nodesets((folder / "nodeset.txt").read_text())
     (folder / "nodeset.inc").write_text(nodesets)
-    return ngspice(folder, "small_signal", small_signal(circuit, control))
+    try:
+        return ngspice(folder, "small_signal", small_signal(circuit, control))
+    except SettleError as error:
+        print(f"note: {error}; tried again with {RETRY_CONTROL}", file=sys.stderr)
+        return ngspice(folder, "small_signal_retry", small_signal(circuit, control, retry=True))
 
 
 def environment_parameters():

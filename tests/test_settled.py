@@ -89,3 +89,9 @@ def test_nodesets_of_inner_nodes_only_fail():
 def test_an_unreadable_initial_condition_fails():
     with pytest.raises(settled.SettleError, match="unreadable"):
         settled.block_nodesets(".ic v(vref) = 1.2\n.ic vref 1.2\n")
+
+
+def test_small_signal_retry_finds_the_operating_point_by_transient():
+    text = settled.small_signal("circuit", ".control\nop\n.endc", retry=True)
+    assert f".include nodeset.inc\n.control\n{settled.RETRY_CONTROL}\nop\n.endc" in text
+    assert settled.RETRY_CONTROL not in settled.small_signal("circuit", ".control\nop\n.endc")
