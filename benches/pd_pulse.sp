@@ -14,7 +14,7 @@ Cload vref 0 {cload}
 Iload vref 0 {iload}
 
 .control
-tran 10n 110u
+tran 20n 110u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)

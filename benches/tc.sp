@@ -3,8 +3,7 @@ Malgap VREF over temperature
 .param cload=20p iload=0
 
 * SUPPLY AND PD
-* DC for the sweep; each power-up ramps it from zero in 10 us
-Vsup vsup 0 DC {vdd}
+Vsup vsup 0 PWL(0 0 10u {vdd})
 Rsup vsup vdd 1
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
@@ -14,8 +13,14 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
-* malgap.tcsweep powers the macro up at the corner's temperature, sweeps the temperature from there in
-* DC both ways, and checks the sweep against power-ups at -40, 27 and 150 C; it writes its own control
+* each point starts from a supply ramp, so none can rest in the zero-current state
 .control
+echo "temperature vref" > tc.dat
+foreach celsius -40 -20 0 20 40 60 80 100 115 125 140 150
+  option temp=$celsius
+  tran 100n 40u
+  let vref_end = v(vref)[length(v(vref)) - 1]
+  echo "$celsius $&vref_end" >> tc.dat
+end
 .endc
 .end

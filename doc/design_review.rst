@@ -300,10 +300,11 @@ the benches at the five corners, and by reading the datasheet. The findings and 
    * - M8
      - CI took 238 CPU-minutes, more than a 2-core machine can run in CI's 120 minutes.
      - serious
-     - VREF over temperature as a DC sweep from the settled point, checked against power-ups at -40,
-       27 and 150 C; 50 ns step bounds in the runs that only wait; a virtual environment for Python.
-     - tests/test_shortening.py (every figure of the old and new benches, with its tolerance);
-       tests/test_tcsweep.py; the CI run's CPU time.
+     - Step bounds of 50 to 100 ns in the runs that only wait for a final value or a slow wake-up (a
+       DC temperature sweep was tried and dropped, notes/temperature-sweep-other-solution.md); ten
+       points a decade in the loop-gain runs; a virtual environment for Python.
+     - tests/test_shortening.py (every figure of the old and new benches, with its tolerance); the
+       CI run's CPU time.
 
 
 Plan for the class AB output source

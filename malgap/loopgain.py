@@ -72,19 +72,19 @@ op
 let vref_op = v(vref)
 echo "$&vref_op" > op.dat
 alter @vprobe_main[acmag] = 1
-ac dec 20 0.1 1G
+ac dec 10 0.1 1G
 wrdata main_v.dat v(vg) v(vg_b) i(vprobe_main)
 alter @vprobe_main[acmag] = 0
 alter @iprobe_main[acmag] = 1
-ac dec 20 0.1 1G
+ac dec 10 0.1 1G
 wrdata main_i.dat v(vg) v(vg_b) i(vprobe_main)
 alter @iprobe_main[acmag] = 0
 alter @vprobe_local[acmag] = 1
-ac dec 20 0.1 1G
+ac dec 10 0.1 1G
 wrdata local_v.dat v(x) v(x_b) i(vprobe_local)
 alter @vprobe_local[acmag] = 0
 alter @iprobe_local[acmag] = 1
-ac dec 20 0.1 1G
+ac dec 10 0.1 1G
 wrdata local_i.dat v(x) v(x_b) i(vprobe_local)
 .endc"""
     return circuit, control

@@ -66,7 +66,7 @@ def read_text(path, kind="a text file"):
         raise MeasureError(f"{path}: not {kind}")
 
 
-def read_columns(path, scale, minimum=MINIMUM_POINTS):
+def read_columns(path, scale):
     """Column names and the data of a wrdata file whose first column is the scale."""
     text = read_text(path)
     lines = [line.split() for line in text.splitlines() if line.strip()]
@@ -90,8 +90,8 @@ def read_columns(path, scale, minimum=MINIMUM_POINTS):
     data = np.array(rows, dtype=float).reshape(-1, len(names))
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite value")
-    if len(data) < minimum:
-        raise MeasureError(f"{path}: {len(data)} points, need {minimum}")
+    if len(data) < MINIMUM_POINTS:
+        raise MeasureError(f"{path}: {len(data)} points, need {MINIMUM_POINTS}")
     return names, data
 
 

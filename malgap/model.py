@@ -35,7 +35,7 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-from malgap import settled, tcsweep
+from malgap import settled
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -294,14 +294,10 @@ def ngspice(folder, name, text):
         raise ModelError(str(error)) from None
 
 
-def transistor_run(folder, header, netlist, start):
-    """The whole macro's VREF(T), as the tc bench takes it: a DC sweep from the power-up at the corner's
-    temperature, checked against power-ups at -40, 27 and 150 C."""
-    circuit, _ = settled.compose(TC_DECK.read_text(), header, netlist, {})
-    try:
-        tcsweep.sweep(folder, circuit, start)
-    except (tcsweep.SweepError, settled.SettleError) as error:
-        raise ModelError(str(error)) from None
+def transistor_run(folder, header, netlist):
+    """The whole macro's VREF(T), from the tc deck: a supply ramp at each temperature, 40 us each."""
+    circuit, control = settled.compose(TC_DECK.read_text(), header, netlist, {})
+    ngspice(folder, "macro", f"{circuit}\n{control}\n.end\n")
     return read_tc(folder / "tc.dat")
 
 
@@ -430,7 +426,7 @@ def agreement():
     folder, header, netlist, corner = environment()
     blocks = block_runs(folder, header, netlist, corner)
     figures = model(blocks)
-    kelvin, transistors = transistor_run(folder, header, netlist, round(corner - KELVIN, 6))
+    kelvin, transistors = transistor_run(folder, header, netlist)
     err = largest_gap_mv(figures["coefficients"], kelvin, transistors)
     with open(folder / "model.dat", "w") as out:
         out.write("temperature vref_transistors vref_model\n")

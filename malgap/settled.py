@@ -51,11 +51,11 @@ def compose(deck, header, netlist, parameters):
     return f'* settled run\n.include "{header}"\n.include "{netlist}"\n{circuit}', control[0]
 
 
-def power_up(circuit, command=POWER_UP):
+def power_up(circuit):
     circuit, found = re.subn(r"(?im)^(Vsup\s+\S+\s+\S+)\s.*$", rf"\1 {RAMP}", circuit)
     if found != 1:
         raise SettleError("the deck has no single supply source Vsup")
-    return f"{circuit}\n.control\n{command}\nwrnodev nodeset.txt\n.endc\n.end\n"
+    return f"{circuit}\n.control\n{POWER_UP}\nwrnodev nodeset.txt\n.endc\n.end\n"
 
 
 # The operating point is found by gmin stepping from the nodesets. With the amplifier's detector
@@ -121,11 +121,11 @@ def block_nodesets(text):
     return "\n".join(kept)
 
 
-def run(folder, circuit, control, command=POWER_UP):
-    """The small-signal run's log, after the power-up run (command) has written its nodesets."""
+def run(folder, circuit, control):
+    """The small-signal run's log, after the power-up run has written its nodesets."""
     folder = Path(folder)
     (folder / "nodeset.txt").unlink(missing_ok=True)
-    ngspice(folder, "power_up", power_up(circuit, command))
+    ngspice(folder, "power_up", power_up(circuit))
     if not (folder / "nodeset.txt").exists():
         raise SettleError("the power-up run wrote no node voltages")
     nodesets = block_nodesets((folder / "nodeset.txt").read_text())

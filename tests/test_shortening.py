@@ -6,18 +6,21 @@ import pytest
 from malgap import shortening
 from malgap.shortening import ShorteningError
 
-TABLE = Path(__file__).resolve().parent / "cases" / "shortened_runs.csv"
+CASES = Path(__file__).resolve().parent / "cases"
+TABLE = CASES / "shortened_runs.csv"            # the tree of 6a216f2's circuit, every shortened bench but tc and model
+TEMPERATURE_TABLE = CASES / "shortened_tc.csv"  # the tree with the mended PD buffer, tc and model at the five corners
+WHOLE_RUN = tuple(bench for bench in shortening.SHORTENED if bench not in ("tc", "model"))
 
 
-def read_table():
-    lines = [line for line in TABLE.read_text().split("\n") if line and not line.startswith("#")]
+def read_table(path=TABLE):
+    lines = [line for line in path.read_text().split("\n") if line and not line.startswith("#")]
     return list(csv.DictReader(lines))
 
 
 # THE RECORDED COMPARISON
 
 def test_every_shortened_figure_within_its_tolerance():
-    rows = [row for row in read_table() if row["new"]]
+    rows = [row for row in read_table() + read_table(TEMPERATURE_TABLE) if row["new"]]
     assert len(rows) > 2000
     outside = [row for row in rows if abs(float(row["new"]) - float(row["old"])) > float(row["tolerance"])]
     assert not outside, "\n".join(f"{row['run']} {row['figure']}: {row['old']} -> {row['new']}" for row in outside)
@@ -36,7 +39,14 @@ def test_table_spans_every_corner_and_the_shortened_benches():
     corners = {row["run"].split("/")[1].split("_cload")[0].split("_sample")[0].split("_vdd")[0].split("_temp")[0]
                for row in rows}
     assert {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"} <= corners
-    assert {row["run"].split("/")[0] for row in rows} == set(shortening.SHORTENED)
+    assert {row["run"].split("/")[0] for row in rows} == set(WHOLE_RUN)
+
+
+def test_temperature_table_spans_the_five_corners_with_every_figure():
+    rows = read_table(TEMPERATURE_TABLE)
+    assert all(row["new"] for row in rows)
+    assert {row["run"] for row in rows} == {f"{bench}/{corner}" for bench in ("tc", "model")
+                                            for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")}
 
 
 # THE GENERATOR

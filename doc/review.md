@@ -25,6 +25,14 @@ over the five corners unless a corner is named.
 | L6, pair drain room | row pair_headroom | see the README's table |
 | L7, datasheet figures | stretch rows iq_every_corner, vref_sigma_ss_hot | printed |
 | L8, housekeeping, noise split | noise bench prints noise_above_100k_uvrms and noise_BLOCK_pct at 10 kHz | printed |
+| M1, overshoot after a supply dip | dips bench with 1 us and 10 us edges at 2 and 20 pF, dip bench; rows dips_peak, dips_peak_slow_edges, dip_peak | see the README's table and the datasheet |
+| M2, load step | load_step bench at 2 and 20 pF; rows load_step_*_excursion, and 20 mismatch samples at ss_hot, 2 pF | met without mismatch; under mismatch 4 and 5 of 20 samples beyond 36 mV (pending) |
+| M3, supply current | iq at every corner, row iq_every_corner (gating at 60 uA); MB's peak, stretch rows mb_peak_* | see the datasheet |
+| M4, detector chatter | detector block bench (trip, release, hysteresis, 20 samples at each corner); slow_ramp_peak, slow_ramp_peak_ss_27c; the crossings | chatter gone on the 1 ms ramp; the 10 ms ramp still peaks above 1.30 V (pending) |
+| M5, mismatch rows without a figure | pm_main_mismatch, pm_local_mismatch, wakeup_pd_mismatch, wakeup_ramp_mismatch at ss_hot; tests/test_settled_band.py | figures at ss_hot, see the datasheet |
+| M6, ramp wake-up waits near 0.9 V | wakeup_ramp, wakeup_ramp_mismatch, wakeup_ramp_ss_27c | within 20 us; the aim of 17 us for every sample is missed (notes/wake-ramp-detector-release.md) |
+| M7, slow ramps and short PD pulses | slow_ramp_10ms and pd_pulse_100ns benches; rows startup_slow_ramp_10ms, pd_pulse_100ns_* | the simulator no longer stops; see the datasheet |
+| M8, CI cost | CPU time of `.ci/run` on a clean clone; tests/test_shortening.py (every figure of the shortened benches against the old ones) | see the closing figures in the README |
 
 ## Crossings
 

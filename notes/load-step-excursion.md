@@ -17,3 +17,18 @@ Attempt 3 is kept. With the VG clamp's second trip added later, the load_step be
 35.2 mV at the five corners with 2 and 20 pF (ss_hot, 2 pF, down-step; 34.8 mV up). The margin is
 under 1 mV at ss_hot: the excursion is still set by how far X must move, n VT times the log of MS's
 current ratio between no load and 20 uA, and n VT is largest hot.
+
+Under mismatch the margin does not hold. The rows load_step_up_excursion_mismatch and
+load_step_down_excursion_mismatch (20 samples at ss_hot, 2 pF, `signoff sim signoff/malgap.toml
+load_step --corner ss_hot --at cload=2p --samples 20`) gave -32.2 to -39.3 mV up and 32.3 to 39.9 mV
+down, with 4 and 5 samples beyond 36 mV (sample 10 the worst). The servo's 1u/1u mirror XMMD/XMMN and
+the short XMSD against MBS carry most of that spread.
+
+Attempts under mismatch, same command:
+1. XMMD and XMMN at 2u/2u, a quarter of the mismatch in area: worse, 36.4 and 36.9 mV without
+   mismatch and up to 40.2 mV with it (12 samples beyond 36 mV), because M's pole fell with the larger
+   gates and the servo answered later within the edge; one stability run at tt, 2 pF, 20 uA also found a
+   false operating point near 0.99 V. Not kept.
+
+The next attempt is more of the fixed part (10 PZ units instead of 8), so that MS moves between higher
+currents, with a longer XMSD and MBS pair.
