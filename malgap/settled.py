@@ -87,6 +87,7 @@ def ngspice(folder, name, text, trouble_pattern=TROUBLE):
 
 
 RAIL_BAND = 0.05  # V: a node this close to VSS or to the supply is held there by its own devices
+RAIL_FREE = "xdut.xout."  # the output stage's clamp nodes, whose nodesets at a rail upset the operating point
 
 
 def block_nodesets(text):
@@ -94,9 +95,11 @@ def block_nodesets(text):
 
     Nodes inside a kit device (an rppd's thermal node, a cmim's inner plate, three or more
     instance levels down) are left to the device: held by nodesets, they sent the operating
-    point of the macro with its extracted blocks to NaN at tt. Nodes at a rail are left out too:
-    the output stage's clamp nodes, one at 11 mV and one 40 uV below VDD, held by nodesets, sent
-    the loop gain's operating point to NaN at tt, and the devices hold such nodes without help.
+    point of the macro with its extracted blocks to NaN at tt. The output stage's nodes at a rail
+    are left out too: its clamp nodes, one at 11 mV and one 40 uV below VDD, held by nodesets, sent
+    the loop gain's operating point to NaN at tt, and the devices hold them without help. Every other
+    block keeps its rail nodes: left free, the starved-stage detector's and the PD buffer's nodes let
+    the operating point fall to the dead state (VREF at -0.44 V with 20 uA of load at tt).
     """
     voltages = {}
     for line in text.split("\n"):
@@ -114,7 +117,8 @@ def block_nodesets(text):
         match = re.match(r"\.ic\s+v\(([^)]+)\)", line)
         if not match:
             kept.append(line)
-        elif match[1].count(".") <= 2 and min(abs(voltages[match[1]] - rail) for rail in rails) >= RAIL_BAND:
+        elif match[1].count(".") <= 2 and not (match[1].startswith(RAIL_FREE)
+                                               and min(abs(voltages[match[1]] - rail) for rail in rails) < RAIL_BAND):
             kept.append(".nodeset " + line[len(".ic "):])
     if not any(line.startswith(".nodeset") for line in kept):
         raise SettleError("nodeset.txt holds no node voltage")

@@ -70,10 +70,12 @@ def test_nodesets_leave_out_the_kit_devices_inner_nodes():
                                             ".nodeset v(xdut.vg) = 0.37\n.nodeset v(xdut.xamp.net_15_31) = 0.4\n")
 
 
-def test_nodesets_leave_out_the_nodes_at_a_rail():
+def test_nodesets_leave_out_the_output_stages_nodes_at_a_rail():
     text = (".ic v(vdd) = 3.3\n.ic v(vref) = 1.2\n.ic v(xdut.xout.trip) = 0.0109\n.ic v(xdut.xout.relay) = 3.29996\n"
-            ".ic v(xdut.pdi) = -0.001\n.ic v(xdut.xout.sg) = 2.572\n.ic v(xdut.xout.m) = 0.06\n")
-    assert settled.block_nodesets(text) == ".nodeset v(vref) = 1.2\n.nodeset v(xdut.xout.sg) = 2.572\n.nodeset v(xdut.xout.m) = 0.06\n"
+            ".ic v(xdut.pdi) = -0.001\n.ic v(xdut.xout.sg) = 2.572\n.ic v(xdut.xout.m) = 0.06\n.ic v(xdut.starved) = 0.0\n")
+    assert settled.block_nodesets(text) == (".nodeset v(vdd) = 3.3\n.nodeset v(vref) = 1.2\n.nodeset v(xdut.pdi) = -0.001\n"
+                                            ".nodeset v(xdut.xout.sg) = 2.572\n.nodeset v(xdut.xout.m) = 0.06\n"
+                                            ".nodeset v(xdut.starved) = 0.0\n")
 
 
 def test_an_unreadable_voltage_fails():

@@ -52,8 +52,8 @@ or **model** (the Python model, malgap/model.py, fitted from block runs).
 | Block | Circuit |
 |---|---|
 | malgap_core | Kuijk core: Q1 (16 npn13G2) and Q2 (128) at 1:8 as a common-centroid 3x3 tile array, R1 = R2, R3 for the PTAT current, and the string RTOP/RBOT from VREF; 86 leakage-balance npn on VA and 26 dummies. Drawn: 255 x 194 um |
-| malgap_amp | two-stage Miller error amplifier, PMOS input pair, a clamp on VG and a starved-stage detector. Drawn: 129 x 144 um |
-| malgap_out | the regulated output stage: MB, MF, MS, the local loop's compensation, and VREF's discharge in sleep |
+| malgap_amp | two-stage Miller error amplifier, PMOS input pair, a clamp on VG and a starved-stage detector with hysteresis. Drawn: 132 x 160 um |
+| malgap_out | the regulated output stage: MB (a fixed part from PZ and a part servoed from X, class AB), MF, MS, the local loop's compensation, 10 pF on VREF, the VG clamp and VREF's discharge in sleep |
 | malgap_bias | self-biased bias: a PTAT loop and a flat PZ reference |
 | malgap_startup | kicks the bias loop out of its zero-current state and lets go once it runs |
 | malgap_pdbuf | PD's Schmitt input, its open-pin pull-down and the PDI/PDBI drivers |
@@ -278,19 +278,22 @@ top level are not drawn.
   supply ramp (up to 1.3 V at ff_hot). The pad's capacitance from PD to VDD must stay below a quarter of its
   total, or a ramp can lift an open PD past the threshold (notes/pdbuf-ramp-coupling.md).
 - **No supply monitor.** The macro has none; these thresholds come from the runs in
-  notes/low-supply-window.md and notes/dip-return-overshoot.md. Below a supply of about 1.3 to 1.4 V the bias is
-  off. Between about 1.43 V and 1.65 to 1.7 V (ss_cold), where the bias and the output stage run but the amplifier's first
-  stage does not yet, a starved-stage detector in the amplifier holds VG low, so VREF sits near 0.95 V
-  (the follower's Vsg) instead of rising towards VDD; it lets go when the first stage carries 70% of its
-  current. It has no hysteresis: at ss with the fast passives, 2.7 V, -40 C, on the 1 ms ramp, it trips and
-  releases several times while the supply crosses 1.62 to 1.67 V, and VREF peaks at 1.3004 V (the project's
-  own limit is 1.30 V; doc/review.md, section Crossings).
-- **Supply dips.** After a dip of the supply to about 1.4 V and its return at 2.2 V/us, VREF overshoots to
-  1.43 V (ff_hot) and 1.48 V (ss_hot) before it settles, and to 1.35 V after a 5 us dip to 1.2 V at ff_hot
-  (rows dips_peak and dip_peak, open; notes/dip-return-overshoot.md).
-- **Load steps.** A 0 to 20 uA step in 100 ns moves VREF by up to 76 mV with 2 pF at ss_hot, back within 1%
-  in under 1 us (rows load_step_*, the excursion open against the project's 36 mV). Slower load edges or
-  a larger load capacitor were not simulated.
+  notes/low-supply-window.md and notes/detector-chatter-slow-ramp.md. Below a supply of about 1.3 to 1.4 V
+  the bias is off. Between about 1.43 V and 1.65 to 1.7 V (ss_cold), where the bias and the output stage
+  run but the amplifier's first stage does not yet, a starved-stage detector in the amplifier holds VG
+  low, so VREF sits near 0.95 V (the follower's Vsg) instead of rising towards VDD. It trips near 49% of
+  the first stage's current and lets go near 76% (rows detector_release and detector_hysteresis), so it
+  does not chatter while the supply crosses its threshold.
+- **Slow supply ramps.** On a 10 ms supply ramp VREF peaks above 1.30 V at tt and ff_cold before it
+  settles (row slow_ramp_10ms_peak, open); the 1 ms ramp stays below it (row slow_ramp_peak).
+- **Supply dips.** After dips of the supply to 2.1 down to 0 V for 5 us, with 1 us or 10 us edges, and
+  after a 5 us dip to 1.2 V, VREF comes back without passing 1.30 V (rows dips_peak, dips_peak_slow_edges,
+  dip_peak): in dropout the VG clamp keeps X and VG near their regulated levels, so MB's returning current
+  finds MS already conducting (notes/dip-return-overshoot.md).
+- **Load steps.** A 0 to 20 uA step in 100 ns moves VREF by at most the figure of rows
+  load_step_*_excursion, back within 1% in under 1 us. Under mismatch at ss_hot with 2 pF some samples pass
+  the project's 36 mV (rows load_step_*_excursion_mismatch, open). Slower load edges or a larger load
+  capacitor were not simulated.
 - **150 C.** The npn13G2 model's stated range ends at 125 C; every figure above 125 C is extrapolated by
   the model. The TC from -40 to 125 C is given as row tc_to_125.
 - **Gate stress at 3.6 V.** Some gates see the full supply: at 3.6 V the largest |VGS| or |VGD| is 3.6 V
@@ -298,5 +301,6 @@ top level are not drawn.
   sg13_hv MOS's 3.3 V nominal rating. The specification's supply range reaches 3.6 V; the kit's rating is
   3.3 V nominal.
 - **Load.** VREF sources 0 to 20 uA. The shunt MS sinks what the supply or the loads push into VREF; at
-  20 uA of load it still carries at least 5 uA (row shunt_floor). Both loops' phase margins are simulated
+  20 uA of load it still carries at least 5 uA (rows shunt_floor and shunt_floor_mismatch). The macro holds
+  10 pF of its own on VREF, which the load capacitance adds to. Both loops' phase margins are simulated
   with 2, 6 and 20 pF only: keep the load capacitance within 2 to 20 pF.
