@@ -174,14 +174,14 @@ Notes:
 
 From the CI run named in the table above (core and amplifier extracted, other blocks schematic):
 
-- Active supply current, no load current: 55.3 uA at tt (the specification's row, at most 60 uA); 48.4 uA
-  (ss_cold), 51.6 uA (ss_hot), 60.6 uA (ff_cold) and 64.3 uA (ff_hot), row iq_every_corner. The fast
-  corners are above 60 uA; the specification holds the current at typical only.
-- Sleep current, PD high, at 3.6 V and 150 C: 0.007 to 0.019 uA over the process corners (row ipd).
-- VREF sigma from mismatch, untrimmed: 9.58 mV at tt (50 samples, row vref_sigma) and 12.56 mV at ss_hot
+- Active supply current, no load current: 43.4 uA at tt (the specification's row, at most 60 uA); 36.1 uA
+  (ss_cold), 42.9 uA (ss_hot), 45.8 uA (ff_cold) and 53.9 uA (ff_hot), row iq_every_corner, which holds
+  every corner to 60 uA. MB's peak current at PD release and on the ramps is printed in rows mb_peak_*.
+- Sleep current, PD high, at 3.6 V and 150 C: 0.009 to 0.022 uA over the process corners (row ipd).
+- VREF sigma from mismatch, untrimmed: 9.44 mV at tt (50 samples, row vref_sigma) and 12.64 mV at ss_hot
   (50 samples, row vref_sigma_ss_hot, above the 12 mV that the specification asks at typical). The mean
-  plus 3 sigma of the box TC over 20 samples at tt is 65.4 ppm/C (row tc_mismatch); the model's 300 samples
-  put it at 55.2 ppm/C (below).
+  plus 3 sigma of the box TC over 20 samples at tt is in row tc_mismatch; the model's 300 samples put it
+  at 55.2 ppm/C (below, from the model of the earlier tree).
 
 ## The model
 
@@ -207,19 +207,19 @@ Model figures of the CI run (bench model), beside the transistors' (extracted co
 
 | Corner | a (V) | b (mV/K) | c (uV/K) | N | Gap to transistors (mV) | TC model / transistors (ppm/C) | Sigma model (mV) | Noise model / transistors (uVrms) | Wake-up from PD, model / transistors (us) | Wake-up from ramp, model / transistors (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.15759 | 0.92116 | -136.43 | -12.53 | 0.75 | 10.1 / 8.2 | 8.67 (transistors 9.58) | 277 / 303 | 12.2 / 9.7 | 16.8 / 15.0 |
-| ss_cold | 1.15860 | 0.91420 | -132.16 | -12.53 | 0.85 | 17.1 / 19.7 | 7.20 | 234 / 258 | 12.2 / 9.6 | 18.9 / 17.9 |
-| ss_hot | 1.15860 | 0.91420 | -132.16 | -12.54 | 0.85 | 17.1 / 19.7 | 11.63 (transistors 12.56) | 323 / 350 | 15.2 / 12.9 | 22.9 / 19.1 |
-| ff_cold | 1.15677 | 0.93009 | -139.73 | -12.53 | 0.58 | 17.5 / 15.2 | 7.20 | 252 / 282 | 9.8 / 5.7 | 14.0 / 13.0 |
-| ff_hot | 1.15677 | 0.93008 | -139.73 | -12.53 | 0.58 | 17.5 / 15.2 | 11.62 | 349 / 382 | 12.7 / 8.1 | 17.7 / 13.1 |
+| tt | 1.15772 | 0.91829 | -136.00 | -12.53 | 0.76 | 10.0 / 8.2 | 8.76 (transistors 9.44) | 277 / 302 | 12.2 / 8.7 | 16.8 / 17.2 |
+| ss_cold | 1.15866 | 0.91293 | -131.97 | -12.53 | 0.86 | 17.1 / 19.7 | 7.30 | 234 / 256 | 12.2 / 14.0 | 18.9 / 16.6 |
+| ss_hot | 1.15866 | 0.91292 | -131.97 | -12.54 | 0.86 | 17.1 / 19.7 | 11.71 (transistors 12.64) | 323 / 347 | 15.2 / 11.4 | 22.9 / 18.1 |
+| ff_cold | 1.15707 | 0.92325 | -138.71 | -12.53 | 0.59 | 17.4 / 15.1 | 7.31 | 252 / 279 | 9.8 / 7.4 | 14.0 / 12.2 |
+| ff_hot | 1.15707 | 0.92324 | -138.71 | -12.53 | 0.59 | 17.4 / 15.1 | 11.71 | 349 / 378 | 12.7 / 6.4 | 17.7 / 12.5 |
 
 The transistors' wake-up times are the worse of 2 and 20 pF. ss_cold and ss_hot (and ff_cold and ff_hot)
 share their process and supply, so their VREF(T) curves are the same; the model's sigma, noise and
 wake-up are taken at the corner's temperature.
 
-- VREF(T) agrees within 0.58 to 0.85 mV (limit 1.5 mV). Up to 125 C the gap stays within 0.2 mV; at 140 and
+- VREF(T) agrees within 0.59 to 0.86 mV (limit 1.5 mV). Up to 125 C the gap stays within 0.2 mV; at 140 and
   150 C the transistors' VREF turns up again and the model, whose a + bT + cT lnT cannot follow that turn,
-  falls up to 0.85 mV below it (doc/model.png).
+  falls up to 0.86 mV below it (doc/model.png).
 - The model's sigma combines N times the amplifier's offset sigma (0.36 to 0.38 mV, 30 draws) with the
   core's own (5.6 to 10.6 mV, 30 draws): the npn's and the resistors' mismatch dominates. It reads about
   0.9 mV below the transistors' (tt and ss_hot), which also hold the output stage's and the bias's mismatch.
@@ -227,11 +227,12 @@ wake-up are taken at the corner's temperature.
   amplifier's open-loop gain; it leaves out the output stage's and the bias's noise and reads 8 to 11%
   below the noise bench.
 - The model's wake-up is the start-up's delay (PZ within 10% of its final value) plus ln(100)/(2 pi f_c)
-  at the main loop's crossover f_c. It is pessimistic by 1.0 to 4.6 us, since VREF slews most of the way before
-  the loop settles from the remaining error; at ss_hot the ramp figure, 22.9 us, is above the 20 us that
-  the transistors meet (19.1 us).
+  at the main loop's crossover f_c. It leaves out both the slewing and the starved-stage detector's hold
+  after the ramp, so it differs from the transistors by -1.8 to +6.3 us (from PD, ss_cold: 12.2 against
+  14.0 us) and by -0.4 to +5.2 us (from the ramp); at ss_hot the ramp figure, 22.9 us, is above the 20 us
+  that the transistors meet (18.1 us).
 
-Records from the model (`make model-records`, 300 mismatch samples at tt, VREF over -40 to 150 C at 2.7,
+Records from the model (`make model-records` on the tree of commit edfd40a, not made again since; 300 mismatch samples at tt, VREF over -40 to 150 C at 2.7,
 3.3 and 3.6 V; doc/model_records.md): VREF at 27 C has a mean of 1.2002 V and a sigma of 8.96 mV; the box
 TC has a mean of 21.2 ppm/C, a sigma of 11.3 ppm/C and a mean plus 3 sigma of 55.2 ppm/C; 2 of the 300
 samples are above 60 ppm/C (70.9 and 78.3 ppm/C); VREF moves by at most 2.6 uV from 2.7 to 3.6 V through the

@@ -36,70 +36,54 @@ over the five corners unless a corner is named.
 
 ## Crossings
 
-Each block's short benches (vref, iq, loadreg, wake_pd, wake_ramp, slow_ramp, stability, psrr) were run once
+Each block's short benches (vref, iq, loadreg, wake_pd, wake_ramp, slow_ramp, stability, psrr) were run again
 outside CI, with `signoff sim` and `--samples 0` (no mismatch), at the crossings that the specification's
 ranges allow: slow MOS at 3.6 V and -40 C, fast MOS at 2.7 V and 150 C, slow and fast MOS at 27 C and both
 supplies, and the passives crossed against the transistors (slow MOS with the fast rppd, cmim and npn
 corners, fast MOS with the slow ones, at -40 and 150 C and at 2.7 and 3.6 V). The run was made on the tree
-at commit d81eec4, with the core and the amplifier extracted (capacitance only) and the other four blocks
-schematic.
+at commit 3e37a52; from 05:52 UTC on, its small-signal runs took the nodesets of 8e005c0 (which keeps the
+rail nodes of every block but the output stage's), the first crossings those of 3e37a52. The core and the
+amplifier were extracted (capacitance only) and the other four blocks schematic.
 
-How it was run: the process crossings use the locked corners' process with `--at vdd=... --at temp=...`
-(ss_cold and ff_hot carry the slow and the fast passives), for example `signoff sim CONFIG vref iq loadreg
-slow_ramp psrr --corner ss_cold --at vdd=3.6 --at temp=-40 --samples 0 -j 2`. The passive crossings need
-corners that the project's configuration lacks, so CONFIG was a scratch copy of that configuration, kept
-outside the repository and not committed, which includes the specification's limits file by absolute path
-and adds two corners: process ss with res, cap and hbt "bcs", and process ff with res, cap and hbt "wcs".
-wake_pd and wake_ramp ran at 2 and 20 pF (`--at cload=2p,20p`), stability at 2 and 20 pF with 0 and 20 uA
-(`--at cload=2p,20p --at iload=0,20u`); psrr ran at the four loads of its row, and the other benches at their
-defaults. That is 16 simulations a crossing, 224 in all, every one of which printed its figures. The whole
-set took 45 minutes on 2 cores (`-j 2`, one thread a ngspice run).
+How it was run: as before, the process crossings use the locked corners' process with `--at vdd=... --at
+temp=...`, and the passive crossings a scratch copy of the configuration, kept outside the repository and
+not committed, which includes the specification's limits file by absolute path and adds two corners (process
+ss with res, cap and hbt "bcs", process ff with "wcs"). wake_pd and wake_ramp ran at 2 and 20 pF, stability
+at 2 and 20 pF with 0 and 20 uA, psrr at the four loads of its row. Two such runs went side by side with
+`-j 2` each, one a thread a ngspice run.
 
-| Crossing | VREF, V | Iq, uA | wake PD, us | wake ramp, us | slow-ramp peak, V | PM main / local, deg | PSRR, dB |
-|---|---|---|---|---|---|---|---|
-| ss, 3.6 V, -40 C | 1.2036 | 49.4 | 8.8 | 16.3 | 1.279 | 71.7 / 67.3 | 65.5 |
-| ff, 2.7 V, 150 C | 1.1934 | 63.1 | 9.0 | 13.9 | 1.219 | 74.8 / 70.4 | 68.3 |
-| ss, 2.7 V, 27 C | 1.2068 | 49.7 | 10.1 | 17.8 | 1.294 | 74.1 / 70.3 | 65.2 |
-| ss, 3.6 V, 27 C | 1.2068 | 50.6 | 12.1 | 16.3 | 1.278 | 74.2 / 69.9 | 64.6 |
-| ff, 2.7 V, 27 C | 1.1968 | 60.8 | 7.4 | 14.2 | 1.255 | 72.0 / 70.2 | 71.9 |
-| ff, 3.6 V, 27 C | 1.1968 | 62.1 | 7.8 | 12.8 | 1.254 | 72.1 / 69.8 | 71.2 |
-| ss, fast passives, 2.7 V, -40 C | 1.1958 | 59.2 | 7.1 | 15.5 | **1.3004** | 69.7 / 69.4 | 71.3 |
-| ss, fast passives, 3.6 V, -40 C | 1.1959 | 60.4 | 6.3 | 13.8 | 1.282 | 69.8 / 69.0 | 70.6 |
-| ss, fast passives, 2.7 V, 150 C | 1.1936 | 63.0 | 9.8 | 15.7 | 1.223 | 75.1 / 70.3 | 67.6 |
-| ss, fast passives, 3.6 V, 150 C | 1.1936 | 64.2 | 8.8 | 14.3 | 1.228 | 75.1 / 70.7 | 67.9 |
-| ff, slow passives, 2.7 V, -40 C | 1.2036 | 48.5 | 9.3 | 17.1 | 1.255 | 71.3 / 65.7 | 67.6 |
-| ff, slow passives, 3.6 V, -40 C | 1.2036 | 49.6 | 8.2 | 15.6 | 1.268 | 71.4 / 65.2 | 66.6 |
-| ff, slow passives, 2.7 V, 150 C | 1.2078 | 51.7 | 12.2 | 17.3 | 1.238 | 76.5 / 71.0 | 63.4 |
-| ff, slow passives, 3.6 V, 150 C | 1.2077 | 52.7 | 12.0 | 16.2 | 1.244 | 76.5 / 71.7 | 62.3 |
+| Crossing | VREF, V | Iq, uA | wake PD, us | wake ramp, us | slow-ramp peak, V | PM main / local, deg | PSRR, dB | MS at 20 uA, uA |
+|---|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C | 1.2036 | 37.2 | 11.6 | 14.4 | 1.204 | 72.3 / 61.2 | 68.1 | 8.83 |
+| ff, 2.7 V, 150 C | 1.1934 | 52.7 | 6.9 | 13.5 | 1.193 | 75.1 / 66.1 | 64.6 | 10.01 |
+| ss, 2.7 V, 27 C | 1.2068 | 38.6 | 12.2 | 21.5 | 1.207 | 74.4 / 65.9 | 65.2 | 7.55 |
+| ss, 3.6 V, 27 C | 1.2068 | 39.7 | 10.7 | 19.2 | 1.207 | 74.5 / 64.4 | 67.0 | 8.40 |
+| ff, 2.7 V, 27 C | 1.1968 | 47.5 | 7.6 | 15.5 | 1.197 | 72.3 / 62.1 | 68.3 | 10.84 |
+| ff, 3.6 V, 27 C | 1.1968 | 48.9 | 6.4 | 14.3 | 1.197 | 72.3 / 60.3 | 71.9 | 11.83 |
+| ss, fast passives, 2.7 V, -40 C | 1.1958 | 44.0 | 10.4 | 14.4 | 1.221 | 70.0 / 61.5 | 69.6 | 10.90 |
+| ss, fast passives, 3.6 V, -40 C | 1.1959 | 45.3 | 8.5 | 12.3 | 1.203 | 70.1 / 59.1 | 72.7 | 11.95 |
+| ss, fast passives, 2.7 V, 150 C | 1.1936 | 52.4 | 6.7 | 14.1 | 1.194 | 75.4 / 67.0 | 64.5 | 9.77 |
+| ss, fast passives, 3.6 V, 150 C | 1.1936 | 53.6 | 6.0 | 12.9 | 1.194 | 75.4 / 66.4 | 67.3 | 10.60 |
+| ff, slow passives, 2.7 V, -40 C | 1.2036 | 36.4 | 13.2 | 16.0 | 1.204 | 71.6 / 61.5 | 67.7 | 8.20 |
+| ff, slow passives, 3.6 V, -40 C | 1.2036 | 37.6 | 10.7 | 14.2 | 1.204 | 71.7 / 59.0 | 69.7 | 9.20 |
+| ff, slow passives, 2.7 V, 150 C | 1.2078 | 43.2 | 11.0 | 17.2 | 1.208 | 76.8 / 68.2 | 62.6 | 7.12 |
+| ff, slow passives, 3.6 V, 150 C | 1.2078 | 44.2 | 10.5 | 15.9 | 1.208 | 76.8 / 67.1 | 64.1 | 7.89 |
 
-Wake-up times are the worse of 2 and 20 pF; the margins and PSRR are the least of 2 and 20 pF with 0 and
-20 uA. The other figures that these benches print were held to their rows at every crossing, and met them:
-VREF 1.1934 to 1.2078 V (vref_corners), and the same 100 us after the 1 ms ramp (startup_slow_ramp); VG at
-least 0.272 V above the amplifier's floor (vg_headroom, 0.15 V; ss, fast passives, 3.6 V, -40 C); the input
-pair's source-drain voltage at least 0.348 V (pair_headroom, 0.30 V; ss, fast passives, 3.6 V, 150 C); load
-regulation at most 0.06 uV (load_regulation, 1 mV); MS's current at 20 uA at least 7.60 uA (shunt_floor,
-5 uA; ff, slow passives, 2.7 V, 150 C); the highest VREF after PD release and after the 10 us ramp equal to
-the settled value, at most 1.2078 V (wake_pd_peak, wake_ramp_peak, 1.30 V); the lowest VREF, VA and VB after
-PD release at least -0.013 V (wake_pd_lowest_*, -0.1 V); the 10 us ramp at ss, 2.7 V, 27 C within 17.8 us
-(wakeup_ramp_ss_27c, 20 us). Main-loop crossover 58 to 127 kHz, local-loop crossover at least 1.1 MHz.
+Wake-up times are the worse of 2 and 20 pF; the margins and PSRR the least of the loads that gave a figure;
+MS at 20 uA is row shunt_floor's figure. MB's peak at PD release and on the ramp (printed rows mb_peak_*)
+ranged from 27 to 93 uA over the crossings.
 
 What missed:
-- slow_ramp_peak at ss with the fast passives, 2.7 V, -40 C: 1.3004 V against 1.30 V (bench slow_ramp; log
-  line `row slow_ramp_peak, missed on the schematic: 1.300404 V (at most 1.3) at ss_fastpass temp=-40.0
-  vdd=2.7`, ss_fastpass being the scratch corner). VREF settles at 1.1958 V. A scratch rerun of that
-  crossing's deck, with VDD, VREF, VG and the detector's STARVED node written out, shows the peak at 610 us,
-  with the supply at 1.65 V: from 598 to 618 us (supply 1.62 to 1.67 V) STARVED sits between 0.6 and 0.95 V,
-  VG is pulled down and let go several times, and VREF swings between 0.97 and 1.30 V before it settles.
-  The same swings give the 1.294 V at ss, 2.7 V, 27 C (peak at a supply of 1.46 V); every slow-ramp peak
-  at -40 C and at 27 C is now 1.25 to 1.30 V, against 1.20 to 1.28 V at -40 C on the older tree. Not mended
-  here; 'crossings' stays on the pending list with this miss.
-- Supply current above 60 uA at the fast crossings (60.8 to 63.1 uA) and with the fast passives at 3.6 V,
-  -40 C and at 150 C (60.4 to 64.2 uA): every branch scales as 1/R of the rppd. The specification's iq row
-  holds at typical only (55.3 uA in the CI run); iq_every_corner is a stretch row, printed for the
-  datasheet. Not a miss of a gating row.
+- wakeup_ramp at ss, 2.7 V, 27 C, 20 pF: 21.49 us against 20 us (row wakeup_ramp_ss_27c, the same in the CI
+  run). VREF waits near 0.89 V from 11 to 16 us while the starved-stage detector holds VG and parks the
+  class AB servo. Open, on the pending list.
+- No figure from some small-signal runs (the dashes and the least of the remaining loads in the table): the operating point, found from the power-up's nodesets, fell to
+  the zero-current state or to the detector's latched state at ff, 2.7 V, 150 C (stability at 20 pF, 20 uA:
+  VREF -0.22 V; psrr at 20 pF, 20 uA), at ss, 2.7 V, 27 C (stability at 20 pF, no load: VREF 1.00 V; psrr at
+  20 pF, no load), at ff, 2.7 V, 27 C (psrr at 2 and 20 pF, 20 uA) and at ss with the fast passives, 3.6 V,
+  150 C (psrr at 2 pF, 20 uA). The detector's hysteresis gives the DC equations a second solution; the same
+  fault leaves two of pm_main_mismatch's 20 samples without a figure. Open.
+- The slow-ramp chatter of the earlier run is gone: at ss with the fast passives, 2.7 V, -40 C the 1 ms ramp
+  now peaks at 1.221 V (1.3004 V before).
 
-Against the run on the older tree, VREF moved by at most 0.1 mV, supply current by at most 0.1 uA,
-wake-up times by at most 0.2 us, margins by at most 0.2 deg and PSRR by at most 0.6 dB (now the least of
-four loads) where both were measured; the slow-ramp peaks at 27 C fell from 1.36 to 1.58 V to
-1.25 to 1.29 V (the leg switches' removal, the design failure note "VREF ran to 1.47 V on the 1 ms ramp at
-tt after the detector was added"), and stability and PSRR at ss, 27 C now have figures.
+'crossings' stays on the pending list with these misses.
