@@ -258,7 +258,8 @@ the benches at the five corners, and by reading the datasheet. The findings and 
        the local capacitor while MS gives up its reserve.
      - serious
      - The servoed part of MB follows X inside the local loop, so the step's current comes from MB
-       within the edge (plan below).
+       within the edge (plan below). Met without mismatch; under mismatch at ss_hot, 2 pF, some
+       samples pass 36 mV (Q1 below, pending).
      - load_step_up_excursion, load_step_down_excursion at 2 and 20 pF.
    * - M3
      - Supply current 55.3 uA at tt and up to 64.3 uA at ff_hot: MB's fixed 44 uA, burnt by MS at no
@@ -271,8 +272,9 @@ the benches at the five corners, and by reading the datasheet. The findings and 
      - The starved-stage detector has no hysteresis (F1 above) and chattered on the 1 ms ramp at the
        fast-passive crossing (1.3004 V) and on the 10 ms ramp at tt (1.314 V).
      - serious
-     - Hysteresis in the detector, its release below the first stage's current by more than the
-       detector's 3 sigma of mismatch.
+     - Hysteresis in the detector (trip near 49%, release near 76% of the first stage's current), its
+       release below the first stage's current by more than the detector's 3 sigma of mismatch. The
+       1 ms ramp's chatter is gone; the 10 ms ramp still peaks above 1.30 V at ss_cold (pending).
      - detector rows in malgap_amp.toml; slow_ramp_peak, slow_ramp_10ms_peak; the crossings.
    * - M5
      - The four mismatch rows at ss_hot gave no figure: one sample settles at 1.2398 V, outside the
@@ -280,14 +282,17 @@ the benches at the five corners, and by reading the datasheet. The findings and 
      - serious
      - A settled point may lie within 6 sigma of its corner's mismatch around the corner's nominal
        VREF (1.132 to 1.284 V at ss_hot); the detector's hold near 0.95 V, a 1.30 V plateau and a dead
-       circuit still fail at every corner.
+       circuit still fail at every corner. Two loop-gain samples now find their operating point in
+       another solution of the DC equations and give no figure (pending).
      - pm_main_mismatch, pm_local_mismatch, wakeup_pd_mismatch, wakeup_ramp_mismatch;
        tests/test_settled_band.py.
    * - M6
      - On the 10 us ramp VREF waited near 0.9 V on the detector for 3 to 5 us after the ramp's top at
        the ss corners; wakeup_ramp was 19.1 us at ss_hot, 20 pF.
      - serious
-     - See the amplifier's notes on the ramp wake-up.
+     - N1 parks on a diode of its own, so the clamp's current no longer releases the detector early
+       (notes/wake-ramp-detector-release.md). The aim of 17 us for every sample is not reached, and
+       with the class AB source the ramp at ss, 27 C, 20 pF takes 21.5 us (pending).
      - wakeup_ramp, wakeup_ramp_mismatch, wakeup_ramp_ss_27c.
    * - M7
      - 10 ms ramps and PD pulses under 0.5 us stopped the simulator ('timestep too small'); longer
@@ -300,7 +305,8 @@ the benches at the five corners, and by reading the datasheet. The findings and 
    * - M8
      - CI took 238 CPU-minutes, more than a 2-core machine can run in CI's 120 minutes.
      - serious
-     - Step bounds of 50 to 100 ns in the runs that only wait for a final value or a slow wake-up (a
+     - Not reached: 217 CPU-minutes (pending, ci_cpu). Step bounds of 50 to 100 ns in the runs that only
+       wait for a final value or a slow wake-up (a
        DC temperature sweep was tried and dropped, notes/temperature-sweep-other-solution.md); ten
        points a decade in the loop-gain runs; a virtual environment for Python.
      - tests/test_shortening.py (every figure of the old and new benches, with its tolerance); the
