@@ -21,10 +21,10 @@ FLAT_LIMIT = 2e-3
 SETTLED_SIGMAS = 6
 CORNER_VREF = {
     "tt": (1.2006, 0.0096),       # sigma of 50 samples at tt: 1.143 to 1.258 V
-    "ss_cold": (1.2045, 0.0126),  # no mismatch run at this corner: ss_hot's sigma, the widest run
+    "ss_cold": (1.2036, 0.0126),  # no mismatch run at this corner: ss_hot's sigma, the widest run
     "ss_hot": (1.2081, 0.0126),   # sigma of 50 samples at ss_hot: 1.132 to 1.284 V
-    "ff_cold": (1.1933, 0.0126),  # as ss_cold
-    "ff_hot": (1.1952, 0.0126),   # as ss_cold
+    "ff_cold": (1.1959, 0.0126),  # as ss_cold
+    "ff_hot": (1.1933, 0.0126),   # as ss_cold
 }
 
 
