@@ -438,12 +438,11 @@ BINDING_END = "<!-- binding rows: end of the generated table -->"
 
 def splice(document, table, begin=BEGIN, end=END):
     """The document with the text between its begin and end marker lines replaced by the table."""
-    BEGIN, END = begin, end
     lines = document.split("\n")
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1 or lines.index(BEGIN) > lines.index(END):
+    if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
         raise DatasheetError("the document does not hold the table's two marker lines once each, in order")
-    start, end = lines.index(BEGIN), lines.index(END)
-    return "\n".join(lines[:start + 1] + [""] + table.rstrip("\n").split("\n") + [""] + lines[end:])
+    first, last = lines.index(begin), lines.index(end)
+    return "\n".join(lines[:first + 1] + [""] + table.rstrip("\n").split("\n") + [""] + lines[last:])
 
 
 def main(argv=None):
