@@ -20,14 +20,14 @@ Rload vref 0 60k
 
 * settling counts from the start of the supply's return
 .control
-tran 10n 110u
+tran 10n 80u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)
-meas tran lowest_vref_v min v(vref) from=40u to=110u
-meas tran lowest_va_v min v(xdut.va) from=40u to=110u
-meas tran lowest_vb_v min v(xdut.vb) from=40u to=110u
-meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=40u to=110u
+meas tran lowest_vref_v min v(vref) from=40u to=80u
+meas tran lowest_va_v min v(xdut.va) from=40u to=80u
+meas tran lowest_vb_v min v(xdut.vb) from=40u to=80u
+meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=40u to=80u
 let mb_peak_ua = mb_peak*1e6
 print mb_peak_ua
 .endc

@@ -20,27 +20,25 @@ Rload vref 0 60k
 * MB's current, from its cascode
 .save all @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids]
 
-* highest VREF after each dip, and VREF over the last 5 us before the next
-.control
-tran 20n 389u
-meas tran peak_21_v max v(vref) from=60u to=107u
-meas tran back_21_v avg v(vref) from=102u to=107u
-meas tran peak_18_v max v(vref) from=107u to=154u
-meas tran back_18_v avg v(vref) from=149u to=154u
-meas tran peak_16_v max v(vref) from=154u to=201u
-meas tran back_16_v avg v(vref) from=196u to=201u
-meas tran peak_14_v max v(vref) from=201u to=248u
-meas tran back_14_v avg v(vref) from=243u to=248u
-meas tran peak_10_v max v(vref) from=248u to=295u
-meas tran back_10_v avg v(vref) from=290u to=295u
-meas tran peak_05_v max v(vref) from=295u to=342u
-meas tran back_05_v avg v(vref) from=337u to=342u
-meas tran peak_00_v max v(vref) from=342u to=389u
-meas tran back_00_v avg v(vref) from=384u to=389u
-meas tran peak_v max v(vref) from=60u to=389u
-meas tran lowest_v min v(vref) from=60u to=389u
-meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=60u to=389u
-let mb_peak_ua = mb_peak*1e6
-print mb_peak_ua
-.endc
+* highest VREF after each dip, and VREF over the last 5 us before the next; steps of a fiftieth of the
+* edge: 20 ns on 1 us edges, where the peaks move with the step
+.tran {edge/50} 389u
+.meas tran peak_21_v max v(vref) from=60u to=107u
+.meas tran back_21_v avg v(vref) from=102u to=107u
+.meas tran peak_18_v max v(vref) from=107u to=154u
+.meas tran back_18_v avg v(vref) from=149u to=154u
+.meas tran peak_16_v max v(vref) from=154u to=201u
+.meas tran back_16_v avg v(vref) from=196u to=201u
+.meas tran peak_14_v max v(vref) from=201u to=248u
+.meas tran back_14_v avg v(vref) from=243u to=248u
+.meas tran peak_10_v max v(vref) from=248u to=295u
+.meas tran back_10_v avg v(vref) from=290u to=295u
+.meas tran peak_05_v max v(vref) from=295u to=342u
+.meas tran back_05_v avg v(vref) from=337u to=342u
+.meas tran peak_00_v max v(vref) from=342u to=389u
+.meas tran back_00_v avg v(vref) from=384u to=389u
+.meas tran peak_v max v(vref) from=60u to=389u
+.meas tran lowest_v min v(vref) from=60u to=389u
+.meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=60u to=389u
+.meas tran mb_peak_ua param='mb_peak*1e6'
 .end

@@ -14,8 +14,8 @@ Cload vref 0 {cload}
 Iload vref 0 {iload}
 
 * the load current comes from VDD too, so it is taken out of the figure
-.tran 50n 120u
-.meas tran isup avg i(Vsup) from=100u to=120u
+.tran 50n 70u
+.meas tran isup avg i(Vsup) from=50u to=70u
 .meas tran iq_ua param='(-isup-iload)*1e6'
-.meas tran vref_v avg v(vref) from=100u to=120u
+.meas tran vref_v avg v(vref) from=50u to=70u
 .end

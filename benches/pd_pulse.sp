@@ -14,12 +14,12 @@ Cload vref 0 {cload}
 Iload vref 0 {iload}
 
 .control
-tran 20n 110u
+tran 20n 80u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)
-meas tran lowest_vref_v min v(vref) from=40u to=110u
-meas tran lowest_va_v min v(xdut.va) from=40u to=110u
-meas tran lowest_vb_v min v(xdut.vb) from=40u to=110u
+meas tran lowest_vref_v min v(vref) from=40u to=80u
+meas tran lowest_va_v min v(xdut.va) from=40u to=80u
+meas tran lowest_vb_v min v(xdut.vb) from=40u to=80u
 .endc
 .end

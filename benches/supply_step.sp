@@ -4,9 +4,9 @@ Malgap supply step, 2.7 to 3.6 V and back
 
 * SUPPLY AND PD
 * the step spans the whole supply range, 2.7 to 3.6 V, at every corner, so its levels do not
-* follow {vdd}; edges of 0.9 us (1 V/us, as a regulator's output slews): up at 60 us, held
-* 40 us, down at 100 us
-Vsup vsup 0 PWL(0 0 10u 2.7 60u 2.7 60.9u 3.6 100u 3.6 100.9u 2.7)
+* follow {vdd}; edges of 0.9 us (1 V/us, as a regulator's output slews): up at 40 us, held
+* 40 us, down at 80 us
+Vsup vsup 0 PWL(0 0 10u 2.7 40u 2.7 40.9u 3.6 80u 3.6 80.9u 2.7)
 Rsup vsup vdd 1
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
@@ -18,7 +18,7 @@ Iload vref 0 {iload}
 
 * the supply pin is written beside VREF to show that each step happened
 .control
-tran 50n 150u
+tran 50n 120u
 set wr_singlescale
 set wr_vecnames
 wrdata supply_step.dat v(vref) v(vdd)

@@ -13,14 +13,10 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
-* each point starts from a supply ramp, so none can rest in the zero-current state
+* a power-up at the run's temperature; malgap.temperature runs this circuit at 27 C, steps it down to
+* -40 C and up to 150 C from each settled state, and checks the steps against power-ups at both ends
 .control
-echo "temperature vref" > tc.dat
-foreach celsius -40 -20 0 20 40 60 80 100 115 125 140 150
-  option temp=$celsius
-  tran 100n 40u
-  let vref_end = v(vref)[length(v(vref)) - 1]
-  echo "$celsius $&vref_end" >> tc.dat
-end
+tran 100n 40u
+wrdata tc_power_up.dat v(vref)
 .endc
 .end

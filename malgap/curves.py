@@ -36,8 +36,8 @@ PSRR_LIMIT_DB = 45.0  # the specification's psrr_10k row, at 10 kHz
 PD_RELEASE = 20e-6  # s, benches/wake_pd.sp
 WAKE_LIMIT_US = 20.0  # the specification's wakeup_pd and wakeup_ramp rows
 RAMP_END = 10e-6  # s, benches/wake_ramp.sp
-LOAD_STEPS = (60e-6, 100e-6)  # s, benches/load_step.sp
-SUPPLY_STEPS = (60e-6, 100e-6)  # s, benches/supply_step.sp
+LOAD_STEPS = (40e-6, 80e-6)  # s, benches/load_step.sp
+SUPPLY_STEPS = (40e-6, 80e-6)  # s, benches/supply_step.sp
 STEP_WINDOW = (-2e-6, 8e-6)  # s around each step
 BEFORE_STEP = 5e-6  # s of flat VREF before a step, the reference of its excursion
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

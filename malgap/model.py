@@ -35,7 +35,7 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-from malgap import settled
+from malgap import settled, temperature
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -45,6 +45,7 @@ KELVIN = 273.15
 VREF_RANGE = (1.1, 1.3)  # a transistor point outside it is a false operating point, never a figure
 STRINGS = {"RTOP": "XRTOP_", "RBOT": "XRBOT_", "R1": "XR1_", "R2": "XR2_", "R3": "XR3_"}
 SAMPLES = 30  # mismatch runs of each block, seeds 1 to 30
+MISMATCH_STEP_C = 15
 
 
 class ModelError(Exception):
@@ -268,8 +269,9 @@ def mismatch_values(folder, name, header, netlist, probe, at_celsius=None, count
     operating point, or with at_celsius, at that temperature of a sweep from -40 C."""
     sweep = None
     if at_celsius is not None:
-        span = max(at_celsius + 40, 5.0)  # steps of at most 5 C, as the nominal sweep's
-        sweep = f"dc temp -40 {span - 40:.3f} {span / np.ceil(span / 5):.6f}"
+        # steps of at most 15 C, which only carry the solution from -40 C to the run's temperature
+        span = max(at_celsius + 40, 5.0)
+        sweep = f"dc temp -40 {span - 40:.3f} {span / np.ceil(span / MISMATCH_STEP_C):.6f}"
     values = []
     run = name.replace(".sp", "_mismatch")
     drawn = folder / "header_mismatch.spice"
@@ -295,10 +297,14 @@ def ngspice(folder, name, text):
 
 
 def transistor_run(folder, header, netlist):
-    """The whole macro's VREF(T), from the tc deck: a supply ramp at each temperature, 40 us each."""
-    circuit, control = settled.compose(TC_DECK.read_text(), header, netlist, {})
-    ngspice(folder, "macro", f"{circuit}\n{control}\n.end\n")
-    return read_tc(folder / "tc.dat")
+    """The whole macro's VREF(T), from the tc deck's circuit as the tc bench runs it (malgap.temperature)."""
+    circuit, _ = settled.compose(TC_DECK.read_text(), header, netlist, {})
+    try:
+        found, _ = temperature.sweep(folder, circuit)
+    except (temperature.TemperatureError, settled.SettleError) as error:
+        raise ModelError(str(error)) from None
+    temperature.write_table(Path(folder) / "tc.dat", found)
+    return read_tc(Path(folder) / "tc.dat")
 
 
 def celsius_grid(path, names):

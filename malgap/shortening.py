@@ -19,7 +19,7 @@ LOGS = ("run.log", "post.log", "command.log")
 
 # the benches whose step bounds, lengths or method changed; the others run as before
 SHORTENED = ("vref", "tc", "iq", "loadreg", "pd", "pd_open", "psrr", "stability", "noise", "model", "stress",
-             "wake_pd", "wake_ramp", "load_step", "supply_step", "dip", "pd_pulse")
+             "wake_pd", "wake_ramp", "load_step", "supply_step", "dip", "pd_pulse", "dips", "detector")
 
 # TOLERANCES
 # by the figure's unit, the end of its name: absolute and relative to the old value; a figure may move
@@ -28,7 +28,7 @@ TOLERANCE = {
     "_v": (1e-3, 0.0),           # levels and the extremes of transitions
     "_mv": (0.5, 0.0),           # offsets and excursions
     "_us": (0.2, 0.02),          # settling, read on the output's time grid
-    "_ppm": (0.5, 0.0),          # the sweep's 5 C grid holds the old twelve temperatures, and can only widen the box
+    "_ppm": (0.5, 0.0),          # box TC; a temperature added to the old twelve can only widen the box
     "_deg": (0.5, 0.0),
     "_db": (0.5, 0.0),
     "_hz": (0.0, 0.02),

@@ -134,12 +134,12 @@ def test_psrr_fails_on_a_missing_column(tmp_path):
 # STEPS
 
 def step_runs(run, worst):
-    time = np.arange(0.0, 150e-6, 50e-9)
+    time = np.arange(0.0, 120e-6, 50e-9)
     for corner in CORNERS:
         for cload in ("2p", "20p"):
             size = 0.05 if (corner, cload) == worst else 0.01
-            vref = 1.2 - size * np.exp(-(time - 60e-6) / 1e-6) * (time > 60e-6)
-            load = 20e-6 * ((time > 60e-6) & (time < 100e-6))
+            vref = 1.2 - size * np.exp(-(time - 40e-6) / 1e-6) * (time > 40e-6)
+            load = 20e-6 * ((time > 40e-6) & (time < 80e-6))
             wrdata(curves.folder(run, "load_step", corner, cload=cload) / "load_step.dat",
                    ["time", "v(vref)", "i(vload)"], [time, vref, load])
     return run

@@ -9,7 +9,11 @@ from malgap.shortening import ShorteningError
 CASES = Path(__file__).resolve().parent / "cases"
 TABLE = CASES / "shortened_runs.csv"            # the tree of 6a216f2's circuit, every shortened bench but tc and model
 TEMPERATURE_TABLE = CASES / "shortened_tc.csv"  # the tree with the mended PD buffer, tc and model at the five corners
-WHOLE_RUN = tuple(bench for bench in shortening.SHORTENED if bench not in ("tc", "model"))
+SECOND_TABLE = CASES / "shortened_runs_2.csv"   # the circuit of eb5837d: the temperature chain, trimmed runs, coarser steps
+WHOLE_RUN = ("vref", "iq", "loadreg", "pd", "pd_open", "psrr", "stability", "noise", "stress", "wake_pd", "wake_ramp",
+             "load_step", "supply_step", "dip", "pd_pulse")
+SECOND_ROUND = ("tc", "model", "dips", "detector", "dip", "pd_pulse", "wake_pd", "supply_step", "load_step", "vref", "iq")
+CORNERS = {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
 
 
 def read_table(path=TABLE):
@@ -20,8 +24,8 @@ def read_table(path=TABLE):
 # THE RECORDED COMPARISON
 
 def test_every_shortened_figure_within_its_tolerance():
-    rows = [row for row in read_table() + read_table(TEMPERATURE_TABLE) if row["new"]]
-    assert len(rows) > 2000
+    rows = [row for row in read_table() + read_table(TEMPERATURE_TABLE) + read_table(SECOND_TABLE) if row["new"]]
+    assert len(rows) > 4000
     outside = [row for row in rows if abs(float(row["new"]) - float(row["old"])) > float(row["tolerance"])]
     assert not outside, "\n".join(f"{row['run']} {row['figure']}: {row['old']} -> {row['new']}" for row in outside)
 
@@ -34,12 +38,24 @@ def test_runs_without_a_figure_are_the_pull_down_chain_stalls():
     assert len(stalled) < 0.1 * len({row["run"] for row in rows})
 
 
+def corner_of(run):
+    return run.split("/")[1].split("_cload")[0].split("_sample")[0].split("_vdd")[0].split("_temp")[0]
+
+
 def test_table_spans_every_corner_and_the_shortened_benches():
     rows = [row for row in read_table() if row["new"]]
-    corners = {row["run"].split("/")[1].split("_cload")[0].split("_sample")[0].split("_vdd")[0].split("_temp")[0]
-               for row in rows}
-    assert {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"} <= corners
+    assert CORNERS <= {corner_of(row["run"]) for row in rows}
     assert {row["run"].split("/")[0] for row in rows} == set(WHOLE_RUN)
+
+
+def test_second_table_spans_every_corner_of_each_bench_and_mismatch_samples():
+    rows = read_table(SECOND_TABLE)
+    assert all(row["new"] and not row["error"] for row in rows)
+    for bench in SECOND_ROUND:
+        assert {corner_of(row["run"]) for row in rows if row["run"].startswith(bench + "/")} == CORNERS, bench
+    # the temperature chain under mismatch, where a DC sweep once found another solution
+    samples = {row["run"] for row in rows if row["run"].startswith("tc/tt_sample_")}
+    assert len(samples) == 20
 
 
 def test_temperature_table_spans_the_five_corners_with_every_figure():
@@ -61,7 +77,7 @@ def run_folder(spec, name, text):
 def test_compare_takes_the_larger_tolerance_and_the_later_folder(tmp_path):
     run_folder(tmp_path / "old", "wake_pd/tt", "settle_us = 19.0\nlowest_vref_v = -0.002\n")
     run_folder(tmp_path / "old", "tc/tt", "tc_ppm = 8.16\n")
-    run_folder(tmp_path / "old", "dips/tt", "peak_v = 1.42\n")
+    run_folder(tmp_path / "old", "slow_ramp/tt", "peak_v = 1.42\n")
     run_folder(tmp_path / "new", "wake_pd/tt", "settle_us = 99\nlowest_vref_v = -0.002\n")
     run_folder(tmp_path / "new", "tc/tt", "tc_ppm = 8.21\n")
     run_folder(tmp_path / "later", "wake_pd/tt", "settle_us = 19.3\nlowest_vref_v = -0.0021\n")
@@ -69,7 +85,7 @@ def test_compare_takes_the_larger_tolerance_and_the_later_folder(tmp_path):
     assert lines[("wake_pd/tt", "settle_us")][3] == 19.3 and lines[("wake_pd/tt", "settle_us")][4] == pytest.approx(0.38)
     assert lines[("wake_pd/tt", "lowest_vref_v")][4] == pytest.approx(1e-3)
     assert lines[("tc/tt", "tc_ppm")][4] == pytest.approx(0.5)
-    assert ("dips/tt", "peak_v") not in lines
+    assert ("slow_ramp/tt", "peak_v") not in lines
 
 
 def test_a_stalled_run_is_recorded_with_its_error(tmp_path):

@@ -38,7 +38,7 @@ XN0 n0meter n0meter 0 0 sg13_hv_nmos w=24u l=24u ng=1 ad=8.16p as=8.16p pd=48.68
 
 .control
 set num_threads=1
-tran 200n 1260u
+tran 1u 1260u
 let half = v(starved) - v(vdd) / 2
 meas tran i_full find i(vn0) at=19u
 meas tran t_trip when half=0 rise=1

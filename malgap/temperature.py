@@ -1,0 +1,192 @@
+"""VREF over temperature from power-ups and from temperature steps that start at the last settled state.
+
+    python3 -m malgap.temperature DECK      (in a signoff command bench: writes tc.dat in $SIGNOFF_DIR)
+
+A power-up at START (the deck's supply ramp) settles the macro. Each next temperature of the chain starts
+from the node voltages that the last one settled at, with the supply at its full level, and runs until it
+is flat again, the way the part follows a slow change of temperature. Power-ups at the ends of the range,
+ANCHORS, must find the same VREF as the chain there; where one does not, the chain may have followed
+another solution of the DC equations, and every temperature gets a power-up of its own instead.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from malgap import settled
+
+START = 27
+ANCHORS = (-40, 150)
+CELSIUS = (-40, -20, 0, 20, 27, 40, 60, 80, 100, 115, 125, 140, 150)
+
+POWER_UP = "tran 100n 40u"            # 10 us ramp, then 30 us to settle, as each power-up before
+STEP = "tran 100n 30u 0 500n"         # from a settled state: the loop is back within 10 uV by 20 us
+FLAT_WINDOW = 10e-6                   # s before the end of a step over which VREF must not move
+FLAT_UV = 10.0                        # uV
+ANCHOR_UV = 50.0                      # uV between an anchor's power-up and the chain
+RAIL_BAND = 0.05                      # V: a node this close to VSS or to the supply is left to its devices
+
+
+class TemperatureError(Exception):
+    pass
+
+
+# DECKS
+
+def held_supply(circuit):
+    """The circuit with its supply source Vsup at its full level from the first instant."""
+    circuit, found = re.subn(r"(?im)^(Vsup\s+\S+\s+\S+)\s.*$", r"\1 DC {vdd}", circuit)
+    if found != 1:
+        raise TemperatureError("the deck has no single supply source Vsup")
+    return circuit
+
+
+def control(celsius, analysis, name):
+    """A run at one temperature that writes every node's final voltage and VREF's trace."""
+    return f""".control
+option temp={celsius}
+{analysis}
+wrnodev {name}.ic
+set wr_singlescale
+wrdata {name}.dat v(vref)
+.endc
+.end
+"""
+
+
+def power_up_deck(circuit, celsius, name):
+    return f"{circuit}\n{control(celsius, POWER_UP, name)}"
+
+
+def held_nodes(text):
+    """The .ic lines of a wrnodev file for the bench's and the blocks' own nodes that sit away from the rails.
+
+    Held at t = 0, a kit device's inner nodes (three or more instance levels down) and the nodes that their
+    devices pin to a rail made direct Newton fail and cost each step a gmin stepping of several seconds.
+    """
+    voltages = {}
+    for line in text.split("\n"):
+        match = re.match(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
+        if line.startswith(".ic") and not match:
+            raise TemperatureError(f"unreadable line '{line.strip()}' in a state file")
+        if match:
+            try:
+                voltages[match[1]] = float(match[2])
+            except ValueError:
+                raise TemperatureError(f"unreadable line '{line.strip()}' in a state file") from None
+    if "vdd" not in voltages:
+        raise TemperatureError("the state file holds no supply node vdd")
+    held = [f".ic v({node}) = {volts:.9g}" for node, volts in voltages.items()
+            if node.count(".") <= 2 and min(abs(volts), abs(volts - voltages["vdd"])) >= RAIL_BAND]
+    if len(held) < 10:
+        raise TemperatureError(f"the state file holds {len(held)} nodes away from the rails")
+    return "\n".join(held) + "\n"
+
+
+def step_deck(circuit, celsius, name, state):
+    """A run that starts with the nodes of state (.ic lines) held at their voltages."""
+    return f"{held_supply(circuit)}\n.include {state}\n{control(celsius, STEP, name)}"
+
+
+# TRACES
+
+def read_trace(path):
+    """Time and VREF from a wrdata file of one trace."""
+    path = Path(path)
+    if not path.exists():
+        raise TemperatureError(f"{path.name} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().split("\n"), start=1):
+        if not line.strip():
+            continue
+        try:
+            time, vref = (float(word) for word in line.split())
+        except ValueError:
+            raise TemperatureError(f"{path.name} line {number}: unreadable") from None
+        rows.append((time, vref))
+    if len(rows) < 10:
+        raise TemperatureError(f"{path.name} holds {len(rows)} points, too few for a run")
+    return rows
+
+
+def final_value(rows, flat_window=None):
+    """VREF at the end of a run; with flat_window, VREF must have moved less than FLAT_UV over it."""
+    end_time, end_value = rows[-1]
+    if flat_window is not None:
+        window = [vref for time, vref in rows if time >= end_time - flat_window]
+        if end_time < flat_window or max(window) - min(window) > FLAT_UV * 1e-6:
+            raise TemperatureError(f"VREF moves {1e6 * (max(window) - min(window)):.1f} uV over the last "
+                                   f"{1e6 * flat_window:g} us: not settled")
+    return end_value
+
+
+# RUNS
+
+def power_up(folder, circuit, celsius):
+    name = f"power_up_{celsius}"
+    settled.ngspice(folder, name, power_up_deck(circuit, celsius, name))
+    return final_value(read_trace(folder / f"{name}.dat"))
+
+
+def step(folder, circuit, celsius, state):
+    name = f"step_{celsius}"
+    (folder / f"{name}.hold").write_text(held_nodes((folder / state).read_text()))
+    settled.ngspice(folder, name, step_deck(circuit, celsius, name, f"{name}.hold"))
+    return final_value(read_trace(folder / f"{name}.dat"), FLAT_WINDOW)
+
+
+def chain(folder, circuit, start=START, celsius=CELSIUS):
+    """VREF at each temperature: a power-up at start, then steps down and up from it."""
+    found = {start: power_up(folder, circuit, start)}
+    for direction in (sorted((t for t in celsius if t < start), reverse=True), sorted(t for t in celsius if t > start)):
+        state = f"power_up_{start}.ic"
+        for temperature in direction:
+            found[temperature] = step(folder, circuit, temperature, state)
+            state = f"step_{temperature}.ic"
+    return found
+
+
+def gap_uv(chained, anchors):
+    """The largest gap between the chain and the anchors' power-ups, in uV."""
+    return max(abs(chained[celsius] - vref) for celsius, vref in anchors.items()) * 1e6
+
+
+def sweep(folder, circuit, celsius=CELSIUS):
+    """VREF at each temperature and the chain's gap to the anchors (None where every point was powered up)."""
+    folder = Path(folder)
+    chained = chain(folder, circuit, START, celsius)
+    anchors = {temperature: power_up(folder, circuit, temperature) for temperature in ANCHORS}
+    gap = gap_uv(chained, anchors)
+    if gap <= ANCHOR_UV:
+        return chained | anchors, gap
+    print(f"note: the chain is {gap:.1f} uV from an anchor's power-up; every temperature is powered up instead",
+          file=sys.stderr)
+    powered = anchors | {START: chained[START]}
+    return {temperature: powered[temperature] if temperature in powered else power_up(folder, circuit, temperature)
+            for temperature in celsius}, None
+
+
+def write_table(path, found):
+    lines = ["temperature vref"] + [f"{celsius:g} {found[celsius]:.9g}" for celsius in sorted(found)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise TemperatureError("usage: python3 -m malgap.temperature DECK")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    circuit, _ = settled.compose(Path(arguments[0]).read_text(), os.environ["SIGNOFF_HEADER"],
+                                 os.environ["SIGNOFF_NETLIST"], settled.environment_parameters())
+    found, gap = sweep(folder, circuit)
+    write_table(folder / "tc.dat", found)
+    if gap is not None:
+        print(f"chain_gap_uv = {gap:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (TemperatureError, settled.SettleError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
