@@ -13,34 +13,35 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
-* malgap.settled seeds the operating point from a power-up transient;
-* one away from the working range prints no figure
+* malgap.settled runs this deck at the power-up's state: a transient operating
+* point, which option keepopinfo keeps as the plot before each noise run's own;
+* settled checks each one (op_*.dat) against a power-up run
 .control
-op
-let vref_op = v(vref)
-print vref_op
-if vref_op > 1.164 and vref_op < 1.236
-  * every generator's density at 10 kHz, for the split by block
-  noise v(vref) Vsup dec 1 10k 10k 1
-  setplot noise1
-  set filetype=ascii
-  write noise_10k.raw
+set wr_singlescale
+set wr_vecnames
+* every generator's density at 10 kHz, for the split by block
+noise v(vref) Vsup dec 1 10k 10k 1
+set filetype=ascii
+write noise_10k.raw
+setplot previous
+wrdata op_noise_10k.dat v(vref) v(xdut.starved)
 
-  noise v(vref) Vsup dec 20 10 1Meg
-  let noise_uvrms = onoise_total*1e6
-  print noise_uvrms
-  * the output density over frequency, for the datasheet's curve; the spectrum is the
-  * plot made just before the integrated one that this run left current
-  setplot previous
-  set wr_singlescale
-  set wr_vecnames
-  wrdata noise_density.dat onoise_spectrum
+noise v(vref) Vsup dec 20 10 1Meg
+let noise_uvrms = onoise_total*1e6
+print noise_uvrms
+* the output density over frequency, for the datasheet's curve: the spectrum is the
+* plot made just before the integrated one that this run left current
+setplot previous
+wrdata noise_density.dat onoise_spectrum
+setplot previous
+wrdata op_noise.dat v(vref) v(xdut.starved)
 
-  * the part above 100 kHz
-  noise v(vref) Vsup dec 20 100k 1Meg
-  let noise_above_100k_uvrms = onoise_total*1e6
-  print noise_above_100k_uvrms
-
-end
+* the part above 100 kHz
+noise v(vref) Vsup dec 20 100k 1Meg
+let noise_above_100k_uvrms = onoise_total*1e6
+print noise_above_100k_uvrms
+setplot previous
+setplot previous
+wrdata op_noise_above_100k.dat v(vref) v(xdut.starved)
 .endc
 .end

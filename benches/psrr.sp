@@ -13,18 +13,16 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
-* malgap.settled seeds the operating point from a power-up transient;
-* one away from the working range writes no data, so the figure fails
+* malgap.settled runs this deck at the power-up's state: a transient operating
+* point, kept by option keepopinfo and written as op_psrr.dat, which it checks
+* against a power-up run before the figure counts
 .control
-op
-let vref_op = v(vref)
-print vref_op
-if vref_op > 1.164 and vref_op < 1.236
-  ac dec 20 100 10Meg
-  let psrr_gain = mag(v(vref)/v(vdd))
-  set wr_singlescale
-  set wr_vecnames
-  wrdata psrr.dat psrr_gain
-end
+ac dec 20 100 10Meg
+let psrr_gain = mag(v(vref)/v(vdd))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat psrr_gain
+setplot previous
+wrdata op_psrr.dat v(vref) v(xdut.starved)
 .endc
 .end

@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from malgap import settled
-from malgap.measure import settled_band
 from malgap.settled import TOP, subcircuit
 
 # every gate that X drives: the shunt, the class AB servo's replica and the VG clamp's comparator,
@@ -66,26 +65,34 @@ Iprobe_main 0 vg_b DC 0 AC 0
 Vprobe_local x_b x DC 0 AC 0
 Iprobe_local 0 x_b DC 0 AC 0
 """
+    # malgap.settled puts the transient operating point and option keepopinfo first; after each
+    # ac run the plot before it holds that run's operating point, which settled checks
     control = """.control
 set wr_singlescale
-op
-let vref_op = v(vref)
-echo "$&vref_op" > op.dat
+set wr_vecnames
 alter @vprobe_main[acmag] = 1
 ac dec 10 0.1 1G
 wrdata main_v.dat v(vg) v(vg_b) i(vprobe_main)
+setplot previous
+wrdata op_main_v.dat v(vref) v(xdut.starved)
 alter @vprobe_main[acmag] = 0
 alter @iprobe_main[acmag] = 1
 ac dec 10 0.1 1G
 wrdata main_i.dat v(vg) v(vg_b) i(vprobe_main)
+setplot previous
+wrdata op_main_i.dat v(vref) v(xdut.starved)
 alter @iprobe_main[acmag] = 0
 alter @vprobe_local[acmag] = 1
 ac dec 10 0.1 1G
 wrdata local_v.dat v(x) v(x_b) i(vprobe_local)
+setplot previous
+wrdata op_local_v.dat v(vref) v(xdut.starved)
 alter @vprobe_local[acmag] = 0
 alter @iprobe_local[acmag] = 1
 ac dec 10 0.1 1G
 wrdata local_i.dat v(x) v(x_b) i(vprobe_local)
+setplot previous
+wrdata op_local_i.dat v(vref) v(xdut.starved)
 .endc"""
     return circuit, control
 
@@ -97,8 +104,10 @@ def read_run(path):
     path = Path(path)
     if not path.exists():
         raise LoopError(f"{path.name} was not written")
+    first = path.read_text().split("\n", 1)[0].split()
+    header = 1 if first and first[0] == "frequency" else 0  # the names that wr_vecnames writes
     try:
-        data = np.loadtxt(path, ndmin=2)
+        data = np.loadtxt(path, ndmin=2, skiprows=header)
     except ValueError as error:
         raise LoopError(f"{path.name}: {error}") from None
     if data.shape[0] < 10 or data.shape[1] != 7 or not np.all(np.isfinite(data)):
@@ -146,26 +155,12 @@ def figures(folder):
     return found
 
 
-def check_operating_point(path):
-    """The operating point's VREF, written by the small-signal run, must lie in the corner's settled band."""
-    operating = Path(path).read_text().split() if Path(path).exists() else []
-    low, high = settled_band()
-    try:
-        vref = float(operating[0]) if len(operating) == 1 else None
-    except ValueError:
-        vref = None
-    if vref is None or not low < vref < high:
-        raise LoopError(f"the operating point's VREF is {operating or 'missing'}, outside the settled band, {low:.4f} to {high:.4f} V")
-    return vref
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cload, iload = os.environ.get("SIGNOFF_CLOAD", "20p"), os.environ.get("SIGNOFF_ILOAD", "0")
     circuit, control = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TOP.read_text(),
                             cload, iload, os.environ["SIGNOFF_VDD"])
-    settled.run(folder, circuit, control)
-    check_operating_point(folder / "op.dat")
+    settled.run(folder, circuit, control, settled.deck_operating_points(control))
     for name, value in figures(folder).items():
         print(f"{name} = {value:.6g}")
 

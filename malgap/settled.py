@@ -1,10 +1,18 @@
-"""Runs a small-signal deck around the operating point that a power-up transient reaches.
+"""Runs a small-signal deck at the operating point that a power-up transient reaches.
 
-A plain operating point of the whole macro can stall (gmin and source stepping fail on the
-self-biased loops and the VG clamp), so the deck's circuit is first powered up in a transient,
-its supply source Vsup ramped from zero, every node is written (wrnodev writes .ic lines, which
-an operating point ignores, so they are turned into .nodeset lines), and the deck then runs with
-those nodesets.
+The small-signal runs' operating point is found by ngspice's transient operating point alone: the
+deck's circuit with its sources at their DC values, run from zero for OP_TIME. Direct Newton, gmin
+stepping and source stepping are skipped, since none converges on this macro: the kit's npn13G2 at
+zero or reverse bias (the core's 26 dummies and 86 balance units) flips between two iterates from its
+junction initialisation, whatever the nodesets (notes/small-signal-rail-nodesets.md).
+
+The same circuit is first powered up in a transient, its supply source Vsup ramped from zero as in
+the wake-up benches, and its VREF and the detector's STARVED written over the run. The power-up must
+end settled: VREF inside the corner's settled band and flat within FLAT over its last FLAT_WINDOW,
+STARVED low. Every small-signal analysis then writes the operating point it ran at (the deck writes
+op_<name>.dat from the plot that option keepopinfo keeps, or from an op), and each must hold VREF
+within MATCH of the power-up's final VREF, with STARVED low; a point that does not fails the run, and
+no figure is printed.
 """
 
 import os
@@ -13,11 +21,28 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from malgap.measure import settled_band
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "malgap.spice"
-POWER_UP = "tran 50n 60u"
-RAMP = "PWL(0 0 10u {vdd})"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# POWER-UP: the supply ramped over 10 us as in wake_ramp; at ss_hot with 20 pF and 20 uA VREF is
+# within 3 uV of its final value 35 us in, which leaves FLAT_WINDOW of flat end
+RAMP = "PWL(0 0 10u {vdd})"
+POWER_UP_STOP = 50e-6
+POWER_UP = "tran 200n 50u"
+FLAT_WINDOW = 10e-6   # s: the power-up's last part, over which VREF must stay flat
+FLAT = 10e-6          # V: VREF's largest move over FLAT_WINDOW
+STARVED_LOW = 0.1     # V: STARVED at most this over the flat window and at every operating point
+
+# SMALL-SIGNAL RUNS: ngspice's transient operating point only (no direct Newton, gmin or source
+# stepping), from zero with every source at its DC value, 50 us at steps of at most 500 ns;
+# keepopinfo keeps each ac analysis's operating point as a plot, for the check
+OPERATING_POINT = "optran 0 0 0 500n 50u 0\noption keepopinfo"
+MATCH = 20e-6         # V: an operating point's VREF from the power-up's final VREF
 
 
 class SettleError(Exception):
@@ -55,19 +80,15 @@ def power_up(circuit):
     circuit, found = re.subn(r"(?im)^(Vsup\s+\S+\s+\S+)\s.*$", rf"\1 {RAMP}", circuit)
     if found != 1:
         raise SettleError("the deck has no single supply source Vsup")
-    return f"{circuit}\n.control\n{POWER_UP}\nwrnodev nodeset.txt\n.endc\n.end\n"
+    return (f"{circuit}\n.control\n{POWER_UP}\nset wr_singlescale\nset wr_vecnames\n"
+            "wrdata power_up.dat v(vref) v(xdut.starved)\n.endc\n.end\n")
 
 
-# The operating point is found by gmin stepping from the nodesets. With the amplifier's detector
-# latch that stepping can fail (one or two of the four psrr runs at tt); a second try finds it by
-# ngspice's transient operating point instead, the supply ramped over 10 us as in the power-up.
-RETRY_CONTROL = "optran 1 1 1 20n 60u 10u"
-
-
-def small_signal(circuit, control, retry=False):
-    if retry:
-        control = re.sub(r"(?i)^\.control\s*\n", lambda match: match[0] + RETRY_CONTROL + "\n", control, count=1)
-    return f"{circuit}\n.include nodeset.inc\n{control}\n.end\n"
+def small_signal(circuit, control):
+    control, found = re.subn(r"(?i)^\.control\s*\n", lambda match: match[0] + OPERATING_POINT + "\n", control, count=1)
+    if found != 1:
+        raise SettleError("the deck's control section does not start with .control")
+    return f"{circuit}\n{control}\n.end\n"
 
 
 TROUBLE = r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted"
@@ -86,64 +107,89 @@ def ngspice(folder, name, text, trouble_pattern=TROUBLE):
     return log
 
 
-RAIL_BAND = 0.05  # V: a node this close to VSS or to the supply is held there by its own devices
-RAIL_FREE = "xdut.xout."  # the output stage's clamp nodes, whose nodesets at a rail upset the operating point
+# CHECKS
 
-
-def block_nodesets(text):
-    """The power-up's node voltages as nodesets, for the bench's and the blocks' own nodes only.
-
-    Nodes inside a kit device (an rppd's thermal node, a cmim's inner plate, three or more
-    instance levels down) are left to the device: held by nodesets, they sent the operating
-    point of the macro with its extracted blocks to NaN at tt. The output stage's nodes at a rail
-    are left out too: its clamp nodes, one at 11 mV and one 40 uV below VDD, held by nodesets, sent
-    the loop gain's operating point to NaN at tt, and the devices hold them without help. Every other
-    block keeps its rail nodes: left free, the starved-stage detector's and the PD buffer's nodes let
-    the operating point fall to the dead state (VREF at -0.44 V with 20 uA of load at tt).
-    """
-    voltages = {}
-    for line in text.split("\n"):
-        match = re.match(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line)
-        if line.startswith(".ic") and not match:
-            raise SettleError(f"nodeset.txt: unreadable line '{line.strip()}'")
-        if match:
-            try:
-                voltages[match[1]] = float(match[2])
-            except ValueError:
-                raise SettleError(f"nodeset.txt: unreadable line '{line.strip()}'") from None
-    rails = [0.0] + [voltages[name] for name in ("vdd",) if name in voltages]
-    kept = []
-    for line in text.split("\n"):
-        match = re.match(r"\.ic\s+v\(([^)]+)\)", line)
-        if not match:
-            kept.append(line)
-        elif match[1].count(".") <= 2 and not (match[1].startswith(RAIL_FREE)
-                                               and min(abs(voltages[match[1]] - rail) for rail in rails) < RAIL_BAND):
-            kept.append(".nodeset " + line[len(".ic "):])
-    if not any(line.startswith(".nodeset") for line in kept):
-        raise SettleError("nodeset.txt holds no node voltage")
-    return "\n".join(kept)
-
-
-def run(folder, circuit, control):
-    """The small-signal run's log, after the power-up run has written its nodesets."""
-    folder = Path(folder)
-    (folder / "nodeset.txt").unlink(missing_ok=True)
-    ngspice(folder, "power_up", power_up(circuit))
-    if not (folder / "nodeset.txt").exists():
-        raise SettleError("the power-up run wrote no node voltages")
-    nodesets = block_nodesets((folder / "nodeset.txt").read_text())
-    (folder / "nodeset.inc").write_text(nodesets)
+def read_table(path, names, rows=None):
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SettleError(f"{path.name} was not written")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 2:
+        raise SettleError(f"{path.name} holds no data")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise SettleError(f"{path.name} has no column {missing[0]}")
     try:
-        return ngspice(folder, "small_signal", small_signal(circuit, control))
-    except SettleError as error:
-        print(f"note: {error}; tried again with {RETRY_CONTROL}", file=sys.stderr)
-        return ngspice(folder, "small_signal_retry", small_signal(circuit, control, retry=True))
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise SettleError(f"{path.name}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise SettleError(f"{path.name} is garbled")
+    if rows is not None and data.shape[0] != rows:
+        raise SettleError(f"{path.name} holds {data.shape[0]} rows, not {rows}")
+    return {name: data[:, header.index(name)] for name in header}
+
+
+def check_power_up(path):
+    """The power-up's final VREF, after its end is found settled: VREF in the corner's settled band and
+    flat over the last FLAT_WINDOW, STARVED low there."""
+    table = read_table(path, ("time", "v(vref)", "v(xdut.starved)"))
+    time, vref, starved = table["time"], table["v(vref)"], table["v(xdut.starved)"]
+    if time[-1] < POWER_UP_STOP * (1 - 1e-6) or time[0] > POWER_UP_STOP - FLAT_WINDOW:
+        raise SettleError(f"the power-up ran from {time[0]:.3g} to {time[-1]:.3g} s, not to {POWER_UP_STOP:.3g} s")
+    window = time >= time[-1] - FLAT_WINDOW
+    final = vref[-1]
+    low, high = settled_band()
+    if not low < final < high:
+        raise SettleError(f"the power-up ends at VREF {final:.6f} V, outside the settled band, {low:.4f} to {high:.4f} V")
+    move = np.max(np.abs(vref[window] - final))
+    if move > FLAT:
+        raise SettleError(f"the power-up has not settled: VREF moves {move * 1e6:.1f} uV over its last "
+                          f"{FLAT_WINDOW * 1e6:.0f} us (at most {FLAT * 1e6:.0f} uV)")
+    if np.max(starved[window]) > STARVED_LOW:
+        raise SettleError(f"the power-up ends with STARVED at {np.max(starved[window]):.3f} V (at most {STARVED_LOW} V)")
+    return final
+
+
+def check_operating_point(path, reference):
+    """The VREF of one small-signal analysis's operating point, which must lie within MATCH of the
+    power-up's final VREF, with STARVED low."""
+    table = read_table(path, ("v(vref)", "v(xdut.starved)"), rows=1)
+    vref, starved = table["v(vref)"][0], table["v(xdut.starved)"][0]
+    if abs(vref - reference) > MATCH:
+        raise SettleError(f"{Path(path).name}: the operating point's VREF is {vref:.6f} V, "
+                          f"{(vref - reference) * 1e6:+.1f} uV from the power-up's {reference:.6f} V (at most {MATCH * 1e6:.0f} uV)")
+    if starved > STARVED_LOW:
+        raise SettleError(f"{Path(path).name}: the operating point has STARVED at {starved:.3f} V (at most {STARVED_LOW} V)")
+    return vref
+
+
+def run(folder, circuit, control, operating_points):
+    """The small-signal run's log and the VREF of its first operating point, after the power-up and
+    each named operating point (op_NAME.dat) have been checked."""
+    folder = Path(folder)
+    for name in ["power_up"] + [f"op_{point}" for point in operating_points]:
+        (folder / f"{name}.dat").unlink(missing_ok=True)
+    ngspice(folder, "power_up", power_up(circuit))
+    reference = check_power_up(folder / "power_up.dat")
+    log = ngspice(folder, "small_signal", small_signal(circuit, control))
+    vrefs = [check_operating_point(folder / f"op_{point}.dat", reference) for point in operating_points]
+    return log, vrefs[0]
 
 
 def environment_parameters():
     """The row's conditions that signoff passes as SIGNOFF_<NAME>, for the deck's own parameters."""
     return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("cload", "iload") if f"SIGNOFF_{name.upper()}" in os.environ}
+
+
+def deck_operating_points(control):
+    """The names of the operating points that a deck's control section writes (wrdata op_NAME.dat)."""
+    names = re.findall(r"(?im)^\s*wrdata\s+op_(\w+)\.dat\b", control)
+    if not names:
+        raise SettleError("the deck writes no operating point (wrdata op_NAME.dat)")
+    return names
 
 
 def main(arguments):
@@ -152,7 +198,9 @@ def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
     circuit, control = compose(Path(arguments[0]).read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                environment_parameters())
-    for line in run(folder, circuit, control).split("\n"):
+    log, vref = run(folder, circuit, control, deck_operating_points(control))
+    print(f"vref_op = {vref:.10g}")
+    for line in log.split("\n"):
         if FIGURE.match(line):
             print(line.strip())
 
