@@ -39,9 +39,10 @@ FLAT = 10e-6          # V: VREF's largest move over FLAT_WINDOW
 STARVED_LOW = 0.1     # V: STARVED at most this over the flat window and at every operating point
 
 # SMALL-SIGNAL RUNS: ngspice's transient operating point only (no direct Newton, gmin or source
-# stepping), from zero with every source at its DC value, 50 us at steps of at most 500 ns;
-# keepopinfo keeps each ac analysis's operating point as a plot, for the check
-OPERATING_POINT = "optran 0 0 0 500n 50u 0\noption keepopinfo"
+# stepping), from zero with every source at its DC value, 50 us at steps of at most 100 ns (at 500 ns
+# and 1 us it stopped at ff_cold with no load, timestep too small); keepopinfo keeps each ac or noise
+# analysis's operating point as a plot, for the check
+OPERATING_POINT = "optran 0 0 0 100n 50u 0\noption keepopinfo"
 MATCH = 20e-6         # V: an operating point's VREF from the power-up's final VREF
 
 
