@@ -92,3 +92,46 @@ def test_read_run_fails_on_bad_data(tmp_path, text):
 def test_read_run_fails_on_a_missing_file(tmp_path):
     with pytest.raises(loopgain.LoopError, match="not written"):
         loopgain.read_run(tmp_path / "absent.dat")
+
+
+def test_read_run_takes_the_names_line_of_wr_vecnames(tmp_path):
+    path = tmp_path / "run.dat"
+    rows = "".join(f" {f:.4e} 1 0 2 0 3 0\n" for f in np.logspace(0, 3, 12))
+    path.write_text(" frequency v(vg) v(vg_b) i(vprobe_main)\n" + rows)
+    frequency, driver, load, probe = loopgain.read_run(path)
+    assert len(frequency) == 12 and np.all(driver == 1) and np.all(load == 2) and np.all(probe == 3)
+
+
+def test_each_ac_run_writes_its_own_operating_point():
+    """Every ac run's data file is followed by its operating point's, from the plot before it."""
+    _, control = loopgain.deck("/h.spice", Path(loopgain.settled.ROOT, "ip", "malgap_out.spice"),
+                               loopgain.settled.TOP.read_text(), "2p", "0", "3.3")
+    lines = control.split("\n")
+    runs = [number for number, line in enumerate(lines) if line.startswith("ac ")]
+    assert len(runs) == 4
+    for number, name in zip(runs, ("main_v", "main_i", "local_v", "local_i")):
+        assert lines[number + 1].startswith(f"wrdata {name}.dat ")
+        assert lines[number + 2:number + 4] == ["setplot previous", f"wrdata op_{name}.dat v(vref) v(xdut.starved)"]
+    assert "op" not in lines and "optran" not in control
+
+
+def test_a_loop_gain_run_whose_point_differs_gives_no_figure(tmp_path, monkeypatch):
+    """The run stops at settled's check, before any figure is read."""
+    def fake(folder, name, text):
+        if name == "power_up":
+            time = np.linspace(0, loopgain.settled.POWER_UP_STOP, 101)
+            (folder / "power_up.dat").write_text(" time v(vref) v(xdut.starved)\n"
+                                                 + "".join(f" {t:.6e} 1.2005525 0\n" for t in time))
+        else:
+            for point in ("main_v", "main_i", "local_v", "local_i"):
+                (folder / f"op_{point}.dat").write_text(" vsup v(vref) v(xdut.starved)\n 3.3 1.179 2.7\n")
+        return ""
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(Path(loopgain.settled.ROOT, "ip", "malgap_out.spice")))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.7")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setattr(loopgain.settled, "ngspice", fake)
+    with pytest.raises(loopgain.settled.SettleError, match="op_main_v.dat"):
+        loopgain.main()

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from malgap import loopgain, measure
+from malgap import measure, settled
 from malgap.measure import MeasureError
 
 CORNERS = sorted(measure.CORNER_VREF)
@@ -100,29 +102,39 @@ def test_recovery_inside_the_corner_band(corner):
     assert result["deviation_mv"] == pytest.approx(-39.8, abs=1e-6)
 
 
-# LOOP GAIN'S OPERATING POINT
+# THE SMALL-SIGNAL RUNS' POWER-UP
+
+def settled_power_up(path, final, starved=0.0):
+    time = np.linspace(0, settled.POWER_UP_STOP, 501)
+    vref = final * (1 - np.exp(-time / 2e-6))
+    Path(path).write_text(" time v(vref) v(xdut.starved)\n"
+                          + "".join(f" {t:.10e} {v:.10e} {starved:.3e}\n" for t, v in zip(time, vref)))
+
 
 @pytest.mark.parametrize("name", CORNERS)
-@pytest.mark.parametrize("text", ["0.95", "1.30", "0", "", "nan", "1.2 1.2", "garbled"])
-def test_false_operating_points_fail(tmp_path, corner, name, text):
+@pytest.mark.parametrize("level", [0.95, 1.30, 0.0, -0.355])
+def test_false_states_fail_the_power_up(tmp_path, corner, name, level):
+    """The detector's hold (0.95 V), a 1.30 V plateau, a dead circuit and the zero-current state."""
     corner(name)
-    (tmp_path / "op.dat").write_text(text + "\n")
-    with pytest.raises(loopgain.LoopError):
-        loopgain.check_operating_point(tmp_path / "op.dat")
+    settled_power_up(tmp_path / "power_up.dat", level)
+    with pytest.raises(settled.SettleError, match="settled band"):
+        settled.check_power_up(tmp_path / "power_up.dat")
 
 
-def test_missing_operating_point_fails(tmp_path, corner):
-    corner("tt")
-    with pytest.raises(loopgain.LoopError, match="missing"):
-        loopgain.check_operating_point(tmp_path / "op.dat")
-
-
-def test_operating_point_at_1p2398_accepted_at_ss_hot(tmp_path, corner):
+def test_power_up_at_1p2398_accepted_at_ss_hot_only(tmp_path, corner):
+    settled_power_up(tmp_path / "power_up.dat", 1.2398)
     corner("ss_hot")
-    (tmp_path / "op.dat").write_text("1.2398\n")
-    assert loopgain.check_operating_point(tmp_path / "op.dat") == pytest.approx(1.2398)
+    assert settled.check_power_up(tmp_path / "power_up.dat") == pytest.approx(1.2398, abs=1e-6)
     corner("tt")
-    assert loopgain.check_operating_point(tmp_path / "op.dat") == pytest.approx(1.2398)
+    assert settled.check_power_up(tmp_path / "power_up.dat") == pytest.approx(1.2398, abs=1e-6)
     corner(None)
-    with pytest.raises(loopgain.LoopError):
-        loopgain.check_operating_point(tmp_path / "op.dat")
+    with pytest.raises(settled.SettleError, match="settled band"):
+        settled.check_power_up(tmp_path / "power_up.dat")
+
+
+def test_the_latched_detectors_level_inside_the_band_fails_by_starved(tmp_path, corner):
+    """1.179 V lies in ss_hot's band: STARVED high is what refuses it."""
+    corner("ss_hot")
+    settled_power_up(tmp_path / "power_up.dat", 1.179, starved=2.7)
+    with pytest.raises(settled.SettleError, match="STARVED"):
+        settled.check_power_up(tmp_path / "power_up.dat")
