@@ -12,3 +12,8 @@ stability at tt with 2, 6 and 20 pF and 0 and 20 uA then found VREF at 1.2006 V.
 run two of pm_main_mismatch's 20 samples at ss_hot (4 and 14), and some psrr and stability runs at four
 crossings, still find the detector's latched state or the zero-current state; the detector's hysteresis gives
 the DC equations a second solution. They are on the pending list.
+
+Later the logs showed that at tt none of these operating points came from the nodesets: every `op`, `ac`
+and `noise` fell back to ngspice's transient operating point. The nodesets are gone; each small-signal
+analysis now takes a transient operating point checked against a power-up run
+(notes/small-signal-transient-op.md).
