@@ -51,6 +51,10 @@ stopped at ff_cold, 2 pF, no load (NaN, then timestep too small); at 100 and 200
 (the sixth optran argument) stopped with timestep too small at tt, and a PWL supply does not help, since
 the transient operating point holds every source at its value at time zero.
 
+Over the 75 new runs below, the power-up's VREF came within 10 uV of its end by 33.6 us at the latest
+(ss_hot, 20 pF, 20 uA, sample 20) and moved 2.8 uV at most over its last 10 us; the 235 operating points
+lay within 1.3 uV of their power-up's VREF, with STARVED at most 0.14 uV.
+
 Runs, old and new (core and amplifier extracted, other blocks schematic): `signoff sim signoff/malgap.toml
 BENCH -j 1 --out build/scratch/old-BENCH` for psrr, noise and stability on a checkout of eb5837d, and the
 same with new-BENCH on the tree of 021d9d3; every corner and load of the rows and the 20 mismatch samples.
