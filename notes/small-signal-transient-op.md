@@ -1,16 +1,17 @@
 # The small-signal operating point came from ngspice's last fallback
 
 The psrr, noise and stability benches found their operating point from the power-up's node voltages as
-nodesets (notes/small-signal-rail-nodesets.md). Their logs showed that in every run, at every corner,
-direct Newton, dynamic and true gmin stepping and source stepping all failed for each `op`, `ac` and
-`noise`, and ngspice fell back to its transient operating point: 10 us with the sources stepped on, from
-whatever the failed stepping had left. The figures came from that point, not from the power-up's. It was
-often near it, but not always: in the run of eb5837d at tt the stability runs' VREF was 1.19145 V at
-20 pF with no load and 1.19844 V at 2 pF with no load, and the noise run's 1.19145 V, against 1.20055 V
-after the power-up; at ss_hot, 20 pF, 20 uA two of twenty mismatch samples gave no figure (sample 4 at
-1.17927 V with the detector latched, sample 14 at -0.355 V, the zero-current state), and so did psrr and
-stability runs at four crossings (doc/review.md, Crossings). Each of those ten runs cost 9 to 10 s an
-analysis, mostly in the failed stepping.
+nodesets (notes/small-signal-rail-nodesets.md). Their logs showed that at tt, in every run, direct Newton,
+dynamic and true gmin stepping and source stepping all failed for each `op`, `ac` and `noise`, and ngspice
+fell back to its transient operating point: 10 us with the sources stepped on, from whatever the failed
+stepping had left. The figures at tt came from that point, not from the power-up's. It was often near it,
+but not always: in the run of eb5837d at tt the stability runs' VREF was 1.19145 V at 20 pF with no load
+and 1.19844 V at 2 pF with no load, and the noise run's 1.19145 V, against 1.20055 V after the power-up. At
+ss_hot, 20 pF, 20 uA two of twenty mismatch samples gave no figure: sample 4 ran at its own VREF, 1.17927
+V, with a loop gain of 7e-7 at 0.1 Hz, so another node lay elsewhere (the pending list took it for the
+detector's latched state); sample 14 at -0.355 V, the zero-current state. So did psrr and stability runs at
+four crossings (doc/review.md, Crossings). At tt each analysis cost 9 to 10 s, mostly in the failed
+stepping.
 
 Cause: at tt direct Newton cannot converge on this macro, from any start. The kit's npn13G2 (VBIC) at
 zero or reverse bias flips between two iterates from its junction initialisation: a deck of one npn13G2 with its
@@ -64,9 +65,8 @@ PSRR, 1% for the integrated noise and 1 percentage point for each block's share 
 wherever the old point's VREF lay within 1 mV of the new one.
 
 - pm_main_mismatch and pm_local_mismatch at ss_hot, 20 pF, 20 uA: all 20 samples give a figure, 76.91 to
-  77.34 deg and 71.79 to 74.24 deg (sample 4 77.34 and 73.79 deg at VREF 1.17927 V, its own level: the
-  old point had the same VREF with a loop gain of 7e-7 at 0.1 Hz; sample 14 77.05 and 73.93 deg at
-  1.19017 V, where the old point was the zero-current state).
+  77.34 deg and 71.79 to 74.24 deg (sample 4: 77.34 and 73.79 deg at VREF 1.17927 V, STARVED 84 nV;
+  sample 14: 77.05 and 73.93 deg at 1.19017 V).
 - psrr at tt, 20 pF, no load: 68.52 dB, where the old point, 9.1 mV low, gave 73.90 dB. The other 19 runs
   moved by 0.16 dB at most; the row's worst is 61.98 dB at ss_hot, 20 pF, 20 uA (62.06 before).
 - stability: pm_main moved by 0.45 deg at most (ss_cold, 6 pF, no load, 72.40 against 71.95 deg), pm_local
