@@ -39,15 +39,45 @@ FLAT = 10e-6          # V: VREF's largest move over FLAT_WINDOW
 STARVED_LOW = 0.1     # V: STARVED at most this over the flat window and at every operating point
 
 # SMALL-SIGNAL RUNS: ngspice's transient operating point only (no direct Newton, gmin or source
-# stepping), from zero with every source at its DC value, 50 us at steps of at most 100 ns (at 500 ns
-# and 1 us it stopped at ff_cold with no load, timestep too small); keepopinfo keeps each ac or noise
+# stepping), every source at its DC value, 30 us at steps of at most 100 ns (at 500 ns and 1 us it
+# stopped at ff_cold with no load, timestep too small); its nodes start from the power-up's end, held by
+# .ic lines, which takes 40% off its time against a start from zero; keepopinfo keeps each ac or noise
 # analysis's operating point as a plot, for the check
-OPERATING_POINT = "optran 0 0 0 100n 50u 0\noption keepopinfo"
+OPERATING_POINT = "optran 0 0 0 100n 30u 0\noption keepopinfo"
 MATCH = 20e-6         # V: an operating point's VREF from the power-up's final VREF
 
 
 class SettleError(Exception):
     pass
+
+
+RAIL_BAND = 0.05  # V: a node this close to VSS or to the supply is left to its devices
+
+
+def held_nodes(text):
+    """The .ic lines of a wrnodev file for the bench's and the blocks' own nodes that sit away from the rails.
+
+    Held at t = 0, a kit device's inner nodes (three or more instance levels down) and the nodes that their
+    devices pin to a rail made direct Newton fail and cost each temperature step of malgap.temperature a
+    gmin stepping of several seconds.
+    """
+    voltages = {}
+    for line in text.split("\n"):
+        match = re.match(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
+        if line.startswith(".ic") and not match:
+            raise SettleError(f"unreadable line '{line.strip()}' in a state file")
+        if match:
+            try:
+                voltages[match[1]] = float(match[2])
+            except ValueError:
+                raise SettleError(f"unreadable line '{line.strip()}' in a state file") from None
+    if "vdd" not in voltages:
+        raise SettleError("the state file holds no supply node vdd")
+    held = [f".ic v({node}) = {volts:.9g}" for node, volts in voltages.items()
+            if node.count(".") <= 2 and min(abs(volts), abs(volts - voltages["vdd"])) >= RAIL_BAND]
+    if len(held) < 10:
+        raise SettleError(f"the state file holds {len(held)} nodes away from the rails")
+    return "\n".join(held) + "\n"
 
 
 def subcircuit(text, name):
@@ -81,15 +111,18 @@ def power_up(circuit):
     circuit, found = re.subn(r"(?im)^(Vsup\s+\S+\s+\S+)\s.*$", rf"\1 {RAMP}", circuit)
     if found != 1:
         raise SettleError("the deck has no single supply source Vsup")
-    return (f"{circuit}\n.control\n{POWER_UP}\nset wr_singlescale\nset wr_vecnames\n"
+    return (f"{circuit}\n.control\n{POWER_UP}\nwrnodev power_up.ic\nset wr_singlescale\nset wr_vecnames\n"
             "wrdata power_up.dat v(vref) v(xdut.starved)\n.endc\n.end\n")
 
 
-def small_signal(circuit, control):
+def small_signal(circuit, control, state=None):
+    """The deck's analyses after a transient operating point, which starts from the nodes of state
+    (held .ic lines) where one is given."""
     control, found = re.subn(r"(?i)^\.control\s*\n", lambda match: match[0] + OPERATING_POINT + "\n", control, count=1)
     if found != 1:
         raise SettleError("the deck's control section does not start with .control")
-    return f"{circuit}\n{control}\n.end\n"
+    held = f".include {state}\n" if state else ""
+    return f"{circuit}\n{held}{control}\n.end\n"
 
 
 TROUBLE = r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted"
@@ -171,11 +204,14 @@ def run(folder, circuit, control, operating_points):
     """The small-signal run's log and the VREF of its first operating point, after the power-up and
     each named operating point (op_NAME.dat) have been checked."""
     folder = Path(folder)
-    for name in ["power_up"] + [f"op_{point}" for point in operating_points]:
-        (folder / f"{name}.dat").unlink(missing_ok=True)
+    for name in ["power_up.dat", "power_up.ic"] + [f"op_{point}.dat" for point in operating_points]:
+        (folder / name).unlink(missing_ok=True)
     ngspice(folder, "power_up", power_up(circuit))
     reference = check_power_up(folder / "power_up.dat")
-    log = ngspice(folder, "small_signal", small_signal(circuit, control))
+    if not (folder / "power_up.ic").exists():
+        raise SettleError("the power-up wrote no node voltages (power_up.ic)")
+    (folder / "held.inc").write_text(held_nodes((folder / "power_up.ic").read_text()))
+    log = ngspice(folder, "small_signal", small_signal(circuit, control, "held.inc"))
     vrefs = [check_operating_point(folder / f"op_{point}.dat", reference) for point in operating_points]
     return log, vrefs[0]
 

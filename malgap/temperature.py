@@ -25,7 +25,6 @@ STEP = "tran 100n 30u 0 500n"         # from a settled state: the loop is back w
 FLAT_WINDOW = 10e-6                   # s before the end of a step over which VREF must not move
 FLAT_UV = 10.0                        # uV
 ANCHOR_UV = 50.0                      # uV between an anchor's power-up and the chain
-RAIL_BAND = 0.05                      # V: a node this close to VSS or to the supply is left to its devices
 
 
 class TemperatureError(Exception):
@@ -57,31 +56,6 @@ wrdata {name}.dat v(vref)
 
 def power_up_deck(circuit, celsius, name):
     return f"{circuit}\n{control(celsius, POWER_UP, name)}"
-
-
-def held_nodes(text):
-    """The .ic lines of a wrnodev file for the bench's and the blocks' own nodes that sit away from the rails.
-
-    Held at t = 0, a kit device's inner nodes (three or more instance levels down) and the nodes that their
-    devices pin to a rail made direct Newton fail and cost each step a gmin stepping of several seconds.
-    """
-    voltages = {}
-    for line in text.split("\n"):
-        match = re.match(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
-        if line.startswith(".ic") and not match:
-            raise TemperatureError(f"unreadable line '{line.strip()}' in a state file")
-        if match:
-            try:
-                voltages[match[1]] = float(match[2])
-            except ValueError:
-                raise TemperatureError(f"unreadable line '{line.strip()}' in a state file") from None
-    if "vdd" not in voltages:
-        raise TemperatureError("the state file holds no supply node vdd")
-    held = [f".ic v({node}) = {volts:.9g}" for node, volts in voltages.items()
-            if node.count(".") <= 2 and min(abs(volts), abs(volts - voltages["vdd"])) >= RAIL_BAND]
-    if len(held) < 10:
-        raise TemperatureError(f"the state file holds {len(held)} nodes away from the rails")
-    return "\n".join(held) + "\n"
 
 
 def step_deck(circuit, celsius, name, state):
@@ -131,7 +105,7 @@ def power_up(folder, circuit, celsius):
 
 def step(folder, circuit, celsius, state):
     name = f"step_{celsius}"
-    (folder / f"{name}.hold").write_text(held_nodes((folder / state).read_text()))
+    (folder / f"{name}.hold").write_text(settled.held_nodes((folder / state).read_text()))
     settled.ngspice(folder, name, step_deck(circuit, celsius, name, f"{name}.hold"))
     return final_value(read_trace(folder / f"{name}.dat"), FLAT_WINDOW)
 

@@ -122,6 +122,8 @@ def test_a_loop_gain_run_whose_point_differs_gives_no_figure(tmp_path, monkeypat
             time = np.linspace(0, loopgain.settled.POWER_UP_STOP, 101)
             (folder / "power_up.dat").write_text(" time v(vref) v(xdut.starved)\n"
                                                  + "".join(f" {t:.6e} 1.2005525 0\n" for t in time))
+            (folder / "power_up.ic").write_text(".ic v(vdd) = 2.7\n" + "".join(
+                f".ic v(xdut.xbias.rc_{number}) = {0.6 - 0.05 * number:.2f}\n" for number in range(1, 11)))
         else:
             for point in ("main_v", "main_i", "local_v", "local_i"):
                 (folder / f"op_{point}.dat").write_text(" vsup v(vref) v(xdut.starved)\n 3.3 1.179 2.7\n")

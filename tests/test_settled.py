@@ -182,12 +182,20 @@ def test_a_missing_operating_point_fails(tmp_path):
 
 # THE RUN
 
-def fake_ngspice(points):
-    """ngspice in place: the power-up writes a settled file, the small-signal run the given points."""
+STATE = "".join(f".ic v({node}) = {volts}\n" for node, volts in
+                (("vsup", 3.3), ("vdd", 3.29996), ("vref", 1.20055), ("xdut.starved", 0.0), ("xdut.xcore.xq1.bi", 0.61))
+                + tuple((f"xdut.xbias.rc_{number}", 0.6 - 0.05 * number) for number in range(1, 10)))
+
+
+def fake_ngspice(points, state=STATE):
+    """ngspice in place: the power-up writes a settled file and its state, the small-signal run the given points."""
     def run(folder, name, text):
         if name == "power_up":
             power_up_file(folder / "power_up.dat")
+            if state is not None:
+                (folder / "power_up.ic").write_text(state)
         else:
+            assert ".include held.inc" in text
             for point, vref in points.items():
                 operating_point_file(folder / f"op_{point}.dat", vref=vref)
         return "figure = 1\n"
@@ -210,6 +218,21 @@ def test_run_fails_on_a_point_not_written(tmp_path, monkeypatch):
     monkeypatch.setattr(settled, "ngspice", fake_ngspice({"main_v": 1.2005524}))
     with pytest.raises(settled.SettleError, match="op_main_i.dat was not written"):
         settled.run(tmp_path, "Vsup a 0 DC 1", ".control\n.endc", ["main_v", "main_i"])
+
+
+def test_run_holds_the_power_ups_block_nodes_away_from_the_rails(tmp_path, monkeypatch):
+    monkeypatch.setattr(settled, "ngspice", fake_ngspice({"main_v": 1.2005524}))
+    settled.run(tmp_path, "Vsup a 0 DC 1", ".control\n.endc", ["main_v"])
+    held = (tmp_path / "held.inc").read_text()
+    assert ".ic v(vref) = 1.20055" in held and ".ic v(xdut.xbias.rc_9) = 0.15" in held
+    assert "v(vdd)" not in held and "v(xdut.starved)" not in held and "xq1.bi" not in held
+
+
+def test_run_fails_without_the_power_ups_state(tmp_path, monkeypatch):
+    (tmp_path / "power_up.ic").write_text(STATE)
+    monkeypatch.setattr(settled, "ngspice", fake_ngspice({"main_v": 1.2005524}, state=None))
+    with pytest.raises(settled.SettleError, match="power_up.ic"):
+        settled.run(tmp_path, "Vsup a 0 DC 1", ".control\n.endc", ["main_v"])
 
 
 def test_run_does_not_read_an_earlier_runs_files(tmp_path, monkeypatch):

@@ -131,3 +131,33 @@ def test_a_new_run_without_a_figure_or_a_folder_fails(tmp_path):
 def test_a_figure_without_a_tolerance_fails():
     with pytest.raises(ShorteningError, match="no tolerance"):
         settledruns.tolerance("vref_v", 1.2)
+
+
+# THE POWER-UP'S STATE AS THE START OF THE TRANSIENT OPERATING POINT
+
+# the tree with settled's checks, the transient operating point from zero against the one started from
+# the power-up's end
+SEEDED_TABLE = Path(__file__).resolve().parent / "cases" / "settled_seeded_runs.csv"
+# at ss_hot the two starts settle in two states with the same VREF (within 3 uV) that differ in nodes set
+# by leakage (the PD buffer's pull-down chain, the amplifier's PARK, the core's substrate nets); each held
+# over 150 to 200 us of the transient operating point in sample 4 (notes/small-signal-transient-op.md)
+TWO_STATES = {("noise/ss_hot", "noise_uvrms"), ("noise/ss_hot", "noise_amp_pct"), ("noise/ss_hot", "noise_core_pct"),
+              ("stability/ss_hot_cload_20p_iload_20u_sample_4", "pm_main_deg"),
+              ("stability/ss_hot_cload_20p_iload_20u_sample_4", "f_main_hz"),
+              ("stability/ss_hot_cload_6p_iload_20u", "f_main_hz")}
+
+
+def test_the_power_ups_start_moves_no_figure_but_at_the_two_states():
+    rows = read_table(SEEDED_TABLE)
+    assert len(rows) > 250 and all(row["old"] and row["new"] for row in rows)
+    assert max(abs(float(row["old_vref_op"]) - float(row["new_vref_op"])) for row in rows) < 10e-6
+    assert {(row["run"], row["figure"]) for row in rows if moved(row)} == TWO_STATES
+
+
+def test_the_seeded_table_spans_every_corner_of_each_bench_and_the_samples():
+    rows = read_table(SEEDED_TABLE)
+    for bench in ("psrr", "stability", "noise"):
+        runs = {row["run"].split("/")[1] for row in rows if row["run"].startswith(bench + "/")}
+        assert {run.split("_cload")[0].split("_sample")[0] for run in runs} == CORNERS, bench
+    samples = {row["run"] for row in rows if "_sample_" in row["run"]}
+    assert len(samples) == 20

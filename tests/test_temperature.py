@@ -1,6 +1,7 @@
 import pytest
 
-from malgap import measure, temperature
+from malgap import measure, settled, temperature
+from malgap.settled import SettleError
 from malgap.temperature import TemperatureError
 
 STATE = """* Intermediate Transient Solution
@@ -20,7 +21,7 @@ STATE = """* Intermediate Transient Solution
 # STATE FILES
 
 def test_held_nodes_keep_the_blocks_nodes_away_from_the_rails():
-    held = temperature.held_nodes(STATE)
+    held = settled.held_nodes(STATE)
     assert ".ic v(vref) = 1.20055" in held and ".ic v(xdut.xamp.tail) = 1.33163" in held
     assert ".ic v(xdut.xbias.rc_9) = 0.13" in held
     # the supply, a node at VSS, a node at VDD and a kit device's inner node are left free
@@ -29,14 +30,14 @@ def test_held_nodes_keep_the_blocks_nodes_away_from_the_rails():
 
 
 def test_held_nodes_refuse_garbled_or_thin_state_files():
-    with pytest.raises(TemperatureError, match="unreadable"):
-        temperature.held_nodes(STATE + ".ic v(vref) = 1.2x\n")
-    with pytest.raises(TemperatureError, match="unreadable"):
-        temperature.held_nodes(STATE + ".ic vref 1.2\n")
-    with pytest.raises(TemperatureError, match="no supply node"):
-        temperature.held_nodes(STATE.replace("v(vdd)", "v(vcc)"))
-    with pytest.raises(TemperatureError, match="away from the rails"):
-        temperature.held_nodes(".ic v(vdd) = 3.3\n.ic v(vref) = 1.2\n")
+    with pytest.raises(SettleError, match="unreadable"):
+        settled.held_nodes(STATE + ".ic v(vref) = 1.2x\n")
+    with pytest.raises(SettleError, match="unreadable"):
+        settled.held_nodes(STATE + ".ic vref 1.2\n")
+    with pytest.raises(SettleError, match="no supply node"):
+        settled.held_nodes(STATE.replace("v(vdd)", "v(vcc)"))
+    with pytest.raises(SettleError, match="away from the rails"):
+        settled.held_nodes(".ic v(vdd) = 3.3\n.ic v(vref) = 1.2\n")
 
 
 def test_held_supply_replaces_the_ramp():

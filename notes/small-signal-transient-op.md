@@ -97,3 +97,26 @@ against 1268 s (50 runs), psrr 209 s against 507 s (20 runs; the old run shared 
 load), noise 111 s against 93 s (5 runs). At tt the old runs spent their time in the failed stepping; at
 ss_cold, ss_hot and ff_cold, where old direct Newton converged, the old runs took 6 to 9 s and the new 20
 to 30 s, so the bench as a whole costs about what it did. Not reached: the aim of 15 s a run at tt.
+
+Later, to cut the cost: the transient operating point now starts from the power-up's end. The power-up
+writes its node voltages (wrnodev), and the small-signal deck holds the bench's and the blocks' own nodes
+more than 50 mV from either rail at those voltages at t = 0 (.ic lines, the same selection as the
+temperature steps of malgap.temperature); the transient operating point then runs 30 us instead of 50.
+At tt, 2 pF, no load one analysis took 2.3 s against 4.1 s from zero (`ngspice` on the run's own deck with
+one `ac`), and the stability run 17 s against 38.7 s (`signoff sim ... stability --corner tt --at cload=2p
+--at iload=0`); over the whole bench at a load average of about 7, 15 s a run against 47 s.
+
+Comparison, every corner and load of psrr, stability and noise and the 20 samples at ss_hot, 20 pF,
+20 uA, start from zero (the runs above, on 021d9d3) against start from the power-up's end (this tree,
+same circuit): tests/cases/settled_seeded_runs.csv, written by `python3 -m malgap.settledruns --what ...`.
+Every operating point's VREF lies within 5.5 uV of the other's, and 259 of 265 figures within their
+tolerance. Six are not, all at ss_hot: sample 4's pm_main 76.20 against 77.34 deg and f_main 62.2 against
+56.1 kHz, f_main at 6 pF, 20 uA 56.0 against 57.4 kHz, and the noise run's total (343.8 against
+347.5 uVrms) and the amplifier's and the core's shares (91.2/8.5 against 89.9/9.9%). There the two starts
+reach two states with the same VREF: a rerun of sample 4 holds each over 150 and 200 us of transient
+operating point (pm_main 76.197 and 77.338 deg both times). What differs beyond 0.1 mV among the blocks'
+own nodes is set by leakage alone: the PD buffer's pull-down chain (0.37 against 0.12 V at its middle)
+and its LOWER node (2.27 against 2.08 V), the amplifier's PARK (29 against 35 mV), the start-up's drain
+and the core's substrate nets (up to 12 mV). Which of them moves the main loop's crossover was not found.
+The state that the power-up reaches is the one a part reaches when its supply ramps, so it is kept;
+tests/test_settled_runs.py lists the six figures.
