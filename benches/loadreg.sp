@@ -15,7 +15,7 @@ Iload vref 0 PWL(0 0 60u 0 60.2u 20u)
 
 * the shunt's current at no load and at full load shows the output stage's margin
 .save v(vref) @n.xdut.xout.xms.nsg13_hv_nmos[ids]
-.tran 50n 110u
+.tran 100n 110u
 .meas tran vref_0 avg v(vref) from=50u to=60u
 .meas tran vref_20u avg v(vref) from=100u to=110u
 .meas tran dv_mv param='abs(vref_0-vref_20u)*1000'

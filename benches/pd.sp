@@ -13,7 +13,7 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
-.tran 50n 120u
+.tran 100n 120u
 .meas tran isup avg i(Vsup) from=100u to=120u
 .meas tran ipd_ua param='-isup*1e6'
 .meas tran vref_sleep_v max v(vref) from=100u to=120u

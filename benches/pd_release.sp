@@ -16,7 +16,7 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 {cload}
 Iload vref 0 {iload}
 
-.tran 50n 300u
+.tran 100n 300u
 .meas tran vref_v avg v(vref) from=280u to=300u
 .meas tran pd_v avg v(pd) from=280u to=300u
 .end

@@ -12,7 +12,8 @@ TEMPERATURE_TABLE = CASES / "shortened_tc.csv"  # the tree with the mended PD bu
 SECOND_TABLE = CASES / "shortened_runs_2.csv"   # the circuit of eb5837d: the temperature chain, trimmed runs, coarser steps
 WHOLE_RUN = ("vref", "iq", "loadreg", "pd", "pd_open", "psrr", "stability", "noise", "stress", "wake_pd", "wake_ramp",
              "load_step", "supply_step", "dip", "pd_pulse")
-SECOND_ROUND = ("tc", "model", "dips", "detector", "dip", "pd_pulse", "wake_pd", "supply_step", "load_step", "vref", "iq")
+SECOND_ROUND = ("tc", "model", "dips", "detector", "dip", "pd_pulse", "wake_pd", "supply_step", "load_step", "vref", "iq",
+                "loadreg", "pd", "pd_open", "pd_open_high", "pd_release")
 CORNERS = {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
 
 

@@ -22,11 +22,13 @@ What changed, each on the same circuit:
   slowest settling at the five corners: dip and pd_pulse at 80 us (were 110), wake_pd at 70 (90), vref at
   50 (70), iq at 70 (120). load_step and supply_step step at 40 and 80 us (were 60 and 100) and end at
   120 us (150).
+- loadreg, pd, pd_open, pd_open_high and pd_release, which read only levels and currents at the end of
+  their runs, step at 100 ns instead of 50 ns. vref and iq stay at 50 ns: at 100 ns they took no less.
 
 tests/cases/shortened_runs_2.csv holds every figure of the old and new benches, made by
 `python3 -m malgap.shortening` from `signoff sim` runs of each at the five corners, with tc_mismatch's
-20 samples at tt, vref's first 10 samples at ss_hot and the detector's 20 samples at each corner: 2,215
-figures, each within the tolerance of its unit. The old benches ran on a worktree of eb5837d, the new
+20 samples at tt, vref's and loadreg's first 10 samples at ss_hot and the detector's 20 samples at each
+corner: 2,390 figures, each within the tolerance of its unit. The old benches ran on a worktree of eb5837d, the new
 ones on the same circuit.
 
 Not changed, with the reason:
