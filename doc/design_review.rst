@@ -484,3 +484,46 @@ servo's bound (at most 10 I_CAP, about 41 uA, parked in sleep and while STARVED,
 wind up); PD release and dropout at 1.4 V with VG held near its regulated level; the breaks of the local
 loop at every gate that X drives; start-up with the servo at zero (the fixed 16.2 uA exceeds the
 circuit's need at ss_hot); every branch off in sleep; the supply current at or below about 55 uA.
+
+Review of the third landing
+---------------------------
+
+The third landing (the class AB source, the detector's hysteresis, the 10 ms ramp and 100 ns PD pulse
+rows) was reviewed by a clean-clone CI run, by reading the output stage's and the amplifier's netlists and
+the waveforms of the 10 us ramp at ss, 27 C and of a 10 ms ramp, and by supply, load and PD cases outside
+the benches. Findings N1, N3, N4 and N5 concern the output stage, the ramp wake-up and CI's cost, and are
+taken up here; a sixth, C1, was found while cutting CI's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - CI took 242 CPU-minutes: dips 37, tc 36, stability 29, vref 19, the 10 ms ramp 17, the model 16,
+       dip 13, wake_pd 10.5, the detector 9, load_step 8, pd_pulse 8. A 2-core machine cannot run it
+       within CI's 120 minutes.
+     - serious
+     - VREF over temperature by temperature steps from a settled state, checked against power-ups at
+       both ends (temperature-chain.md); the small-signal runs' transient operating point started from
+       the power-up's end (small-signal-transient-op.md); coarser steps on the dips' 10 us edges, the
+       detector's ramp and the model's core sweeps; runs trimmed to 10 us of flat end; no base runs
+       beside load variants (ci-cost-trims.md). CPU time of the final run: see the README.
+     - tests/cases/shortened_runs_2.csv and settled_seeded_runs.csv (every figure, old against new);
+       ci_cpu on the pending list while above 150.
+   * - N5
+     - Two of twenty loop-gain samples at ss_hot and runs at four crossings gave no figure, and a retried
+       point moved PSRR by 7.6 dB at tt: at tt direct Newton never converges (the kit's npn13G2 flips
+       between two iterates at zero bias, in the core's 26 dummies and 86 balance units), and ngspice
+       fell back to a transient operating point from wherever its stepping had left the circuit.
+     - serious
+     - Every analysis takes ngspice's transient operating point alone, started from the power-up's end;
+       the power-up must end flat with STARVED low, and each analysis's point must hold VREF within
+       20 uV of it, or there is no figure. At ss_hot two starts reach two states with the same VREF
+       whose main-loop crossover differs by up to 11% (sample 4); the power-up's is kept.
+     - pm_main_mismatch, pm_local_mismatch (all 20 samples); tests/test_settled.py,
+       tests/test_settled_runs.py.

@@ -225,7 +225,7 @@ def vref_temperature(run, schematic, stamp):
     top.legend(fontsize=7, ncol=2, loc="upper left")
     bottom.set_ylabel("Extracted -\nschematic (uV)")
     bottom.set_xlabel("Temperature (C)")
-    return finish(figure, axes, ("tc bench: VREF at the end of a 40 us power-up at each temperature, printed to 6 digits (10 uV)",
+    return finish(figure, axes, ("tc bench: VREF after a power-up at 27 C and after a 30 us step from each last settled temperature",
                                  f"solid: {run_name(run)}, {source(run)}",
                                  f"dashed: {run_name(schematic)}, {source(schematic)}; {stamp}"))
 
