@@ -145,7 +145,7 @@ SG13G2 kit under PDK_ROOT and `signoff` on the machine.
 |---|---|
 | ip/ | one subcircuit a block, and the top |
 | benches/ | one ngspice deck a bench, named as the specification's figures; benches/blocks/ has block benches; benches/model/ the model's block runs |
-| malgap/ | measurement code run by the benches: settling, step recovery, box TC and PSRR (measure.py), loop gain (loopgain.py), operating points for small-signal runs (settled.py), the noise's split by block (noisesplit.py), gate stress (stress.py); the datasheet's curves (curves.py) and its table of figures (datasheet.py), from the runs; the model (model.py) and the summary of its mismatch records (records.py) |
+| malgap/ | measurement code run by the benches: settling, step recovery, box TC and PSRR (measure.py), VREF over temperature by steps from a settled state (temperature.py), loop gain (loopgain.py), operating points for small-signal runs (settled.py), the noise's split by block (noisesplit.py), gate stress (stress.py); the datasheet's curves (curves.py) and its table of figures (datasheet.py), from the runs; the model (model.py) and the summary of its mismatch records (records.py); the tables that hold changed benches against the old ones (shortening.py, settledruns.py) |
 | layout/ | one klayout.db script a drawn block, and the PNG snapshot |
 | tests/ | pytest cases; tests/cases/ holds own inputs, tests/faults/ the planted faults' patches |
 | signoff/ | the configuration, the specification's locked limits (a copy) and the pending list |
