@@ -5,8 +5,9 @@
 A power-up at START (the deck's supply ramp) settles the macro. Each next temperature of the chain starts
 from the node voltages that the last one settled at, with the supply at its full level, and runs until it
 is flat again, the way the part follows a slow change of temperature. Power-ups at the ends of the range,
-ANCHORS, must find the same VREF as the chain there; where one does not, the chain may have followed
-another solution of the DC equations, and every temperature gets a power-up of its own instead.
+ANCHORS, must find the same VREF as the chain there, and no point may stand off the line through its
+neighbours by more than KINK_UV; where either fails, the chain may have followed another solution of the
+DC equations, and every temperature gets a power-up of its own instead.
 """
 
 import os
@@ -25,6 +26,7 @@ STEP = "tran 100n 30u 0 500n"         # from a settled state: the loop is back w
 FLAT_WINDOW = 10e-6                   # s before the end of a step over which VREF must not move
 FLAT_UV = 10.0                        # uV
 ANCHOR_UV = 50.0                      # uV between an anchor's power-up and the chain
+KINK_UV = 1000.0                      # uV of a point from the line through its neighbours
 
 
 class TemperatureError(Exception):
@@ -121,6 +123,15 @@ def chain(folder, circuit, start=START, celsius=CELSIUS):
     return found
 
 
+def largest_kink_uv(found):
+    """The largest distance of a point from the line through its two neighbours, in uV: a step that
+    landed on another solution shows as a kink, where the curve's own bow over two steps is 0.2 mV."""
+    celsius = sorted(found)
+    kinks = [abs(found[middle] - found[low] - (found[high] - found[low]) * (middle - low) / (high - low))
+             for low, middle, high in zip(celsius, celsius[1:], celsius[2:])]
+    return max(kinks) * 1e6
+
+
 def gap_uv(chained, anchors):
     """The largest gap between the chain and the anchors' power-ups, in uV."""
     return max(abs(chained[celsius] - vref) for celsius, vref in anchors.items()) * 1e6
@@ -131,11 +142,11 @@ def sweep(folder, circuit, celsius=CELSIUS):
     folder = Path(folder)
     chained = chain(folder, circuit, START, celsius)
     anchors = {temperature: power_up(folder, circuit, temperature) for temperature in ANCHORS}
-    gap = gap_uv(chained, anchors)
-    if gap <= ANCHOR_UV:
+    gap, kink = gap_uv(chained, anchors), largest_kink_uv(chained | anchors)
+    if gap <= ANCHOR_UV and kink <= KINK_UV:
         return chained | anchors, gap
-    print(f"note: the chain is {gap:.1f} uV from an anchor's power-up; every temperature is powered up instead",
-          file=sys.stderr)
+    print(f"note: the chain is {gap:.1f} uV from an anchor's power-up and {kink:.0f} uV off the line through "
+          "a point's neighbours; every temperature is powered up instead", file=sys.stderr)
     powered = anchors | {START: chained[START]}
     return {temperature: powered[temperature] if temperature in powered else power_up(folder, circuit, temperature)
             for temperature in celsius}, None

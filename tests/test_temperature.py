@@ -131,6 +131,18 @@ def test_a_chain_away_from_an_anchor_falls_back_to_a_power_up_at_every_temperatu
     assert gap == pytest.approx(30.0) and found[-40] == pytest.approx(curve(-40))
 
 
+def test_a_kink_between_neighbours_falls_back_too(runs, tmp_path, capsys):
+    # a 2 mV step at 80 C, up or down, which both anchors miss; the curve's own bow stays below the limit
+    for offset in (+2e-3, -2e-3):
+        runs.log.clear()
+        runs.offset = {80: offset}
+        found, gap = temperature.sweep(tmp_path, "circuit")
+        assert gap is None and found[80] == pytest.approx(curve(80))
+        assert "off the line" in capsys.readouterr().err
+    assert temperature.largest_kink_uv({celsius: curve(celsius) for celsius in temperature.CELSIUS}) < 100
+    assert temperature.largest_kink_uv({0: 1.2, 20: 1.2015, 40: 1.2}) == pytest.approx(1500)
+
+
 def test_written_table_reads_back_as_the_tc_measure_expects(tmp_path):
     found = {celsius: curve(celsius) for celsius in temperature.CELSIUS}
     temperature.write_table(tmp_path / "tc.dat", found)

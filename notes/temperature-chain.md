@@ -13,8 +13,11 @@ So the bench (malgap/temperature.py) now powers the macro up once, at 27 C, and 
 temperature by a 30 us transient that starts from the last temperature's settled state, the way the part
 follows a slow change of temperature: 20, 0, -20 and -40 C downwards, 40 to 150 C upwards. The state is
 the last run's node voltages, held at t = 0 by .ic lines, with the supply at its full level. Power-ups at
--40 and 150 C must agree with the chain within 50 uV, or every temperature is powered up as before. The
-last 10 us of every step must be flat within 10 uV.
+-40 and 150 C must agree with the chain within 50 uV, and no point may lie more than 1 mV off the line
+through its two neighbours, or every temperature is powered up as before. A limit on the jump between
+neighbours would not do: at 20 C steps a sample with a steep curve moves by up to 1.86 mV between two of
+them, while no point of the 25 runs below lies more than 0.19 mV off its neighbours' line. The last 10 us
+of every step must be flat within 10 uV.
 
 Two things did not work on the way, both in `ngspice` runs of one step (27 to 40 C, then 40 to 60 C and
 60 to 80 C) at tt:
