@@ -52,9 +52,22 @@ XMPARKD PARK PARK VSS VSS sg13_hv_nmos w=24u l=6u ng=1 ad=8.16p as=8.16p pd=48.6
 XMPARKB PARKS PZ VDD VDD sg13_hv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.25 uA, only while starved
 XMPARKON PARK STARVEDB PARKS VDD sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ on while starved
 
+* N1 LIMIT
+* The VG clamp lifts N1 (HOLD) with 5 uA while MS is off, as at wake until VREF passes Vsg of MF.
+* A quarter copy of MGAIN weighs N1 against a PB reference and only its excess comes back as a
+* sink on N1, so N1 stops about 0.2 V above its regulated level, where MGAIN still pulls VG to VSS,
+* and the first stage has little to bring back when the clamp lets go.
+XMLCOPY P N1 VSS VSS sg13_hv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ quarter of MGAIN, 0.63 uA in regulation
+XMLREF P PB VDD VDD sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1 uA at MSOURCE's density; with XMLOFF the limit starts near 1.8 times the copy's regulated current
+XMLPD P P VDD VDD sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ carries the copy's excess over XMLREF
+XMLPM LB P VDD VDD sg13_hv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ x4, a stiff limit against the clamp's 5 uA
+XMLOFF LB NB VSS VSS sg13_hv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.5 uA dead zone: holds LB at VSS in regulation, so XMLIM leaks nothing into N1
+XMLND LB LB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror input
+XMLIM N1 LB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ x1, sinks the excess from N1
+
 * MILLER COMPENSATION
 XRZERO OUT CZERO VSS rppd w=2u l=115u  $ about 1/gm of the output stage
-XCMILLER CZERO N1 cap_cmim w=41u l=41u  $ 2.5 pF
+XCMILLER CZERO N1 cap_cmim w=36.5u l=36.5u  $ 2.0 pF: main loop at 70 to 165 kHz with 65 deg or more, which settles a wake-up within 17 us
 
 * SLEEP
 XMSLEEPN0 N0 PDI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ sleep shunt, off while active

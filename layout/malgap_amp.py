@@ -26,8 +26,15 @@ DEVICES = {
     "MPARKD": ("nmos", 24, 6, 2, "PARK PARK VSS VSS"),
     "MPARKB": ("pmos", 1, 8, 1, "PARKS PZ VDD VDD"),
     "MPARKON": ("pmos", 1, 1, 1, "PARK STARVEDB PARKS VDD"),
+    "MLCOPY": ("nmos", 4, 8, 1, "P N1 VSS VSS"),
+    "MLREF": ("pmos", 4, 8, 1, "P PB VDD VDD"),
+    "MLPD": ("pmos", 2, 1, 1, "P P VDD VDD"),
+    "MLPM": ("pmos", 8, 1, 1, "LB P VDD VDD"),
+    "MLOFF": ("nmos", 1, 8, 1, "LB NB VSS VSS"),
+    "MLND": ("nmos", 1, 1, 1, "LB LB VSS VSS"),
+    "MLIM": ("nmos", 1, 1, 1, "N1 LB VSS VSS"),
     "RZERO": ("rppd", 2, 115, 1, "OUT CZERO VSS"),
-    "CMILLER": ("cmim", 41, 41, 1, "CZERO N1"),
+    "CMILLER": ("cmim", 36.5, 36.5, 1, "CZERO N1"),
     "MSLEEPN0": ("nmos", 1, 1, 1, "N0 PDI VSS VSS"),
     "MSLEEPN1": ("nmos", 1, 1, 1, "N1 PDI VSS VSS"),
     "MSLEEPDET": ("nmos", 1, 1, 1, "DET PDI VSS VSS"),
@@ -47,11 +54,11 @@ GROUPS = {
 # ROWS
 # bottom to top: the net of the row's well (VSS: substrate, no well), then its items, transistors first
 ROWS = [
-    ("VSS", ["mirror/0", "MPARK", "MPULLVG", "MSLEEPDET", "MINV1N", "MINV2N"]),
+    ("VSS", ["mirror/0", "MPARK", "MPULLVG", "MSLEEPDET", "MINV1N", "MINV2N", "MLIM", "MLND", "MLOFF", "MLCOPY"]),
     ("VSS", ["mirror/1", "MSLEEPN0", "MSLEEPN1", "MGAIN", "MPARKD"]),
     ("VSS", ["RZERO"]),
     ("VDD", ["MTAIL", "MSOURCE", "MDETP", "MSLEEPPB", "CMILLER"]),
-    ("VDD", ["MHYS", "MHYSON", "MINV1P", "MINV2P", "MPARKB", "MPARKON"]),
+    ("VDD", ["MHYS", "MHYSON", "MINV1P", "MINV2P", "MPARKB", "MPARKON", "MLREF", "MLPD", "MLPM"]),
     ("TAIL", ["pair/0"]),
     ("TAIL", ["pair/1"]),
 ]
