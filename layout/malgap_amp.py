@@ -54,11 +54,12 @@ GROUPS = {
 # ROWS
 # bottom to top: the net of the row's well (VSS: substrate, no well), then its items, transistors first
 ROWS = [
-    ("VSS", ["mirror/0", "MPARK", "MPULLVG", "MSLEEPDET", "MINV1N", "MINV2N", "MLIM", "MLND", "MLOFF", "MLCOPY"]),
-    ("VSS", ["mirror/1", "MSLEEPN0", "MSLEEPN1", "MGAIN", "MPARKD"]),
+    ("VSS", ["mirror/0", "MPARK", "MPULLVG", "MSLEEPDET", "MINV1N", "MINV2N", "MLND", "MLOFF"]),
+    ("VSS", ["mirror/1", "MSLEEPN0", "MSLEEPN1", "MGAIN", "MPARKD", "MLIM", "MLCOPY"]),
     ("VSS", ["RZERO"]),
-    ("VDD", ["MTAIL", "MSOURCE", "MDETP", "MSLEEPPB", "CMILLER"]),
-    ("VDD", ["MHYS", "MHYSON", "MINV1P", "MINV2P", "MPARKB", "MPARKON", "MLREF", "MLPD", "MLPM"]),
+    # the limit's PMOS before the Miller capacitor: the well of this row and the next must not reach under it
+    ("VDD", ["MTAIL", "MSOURCE", "MDETP", "MSLEEPPB", "MLREF", "MLPD", "MLPM", "CMILLER"]),
+    ("VDD", ["MHYS", "MHYSON", "MINV1P", "MINV2P", "MPARKB", "MPARKON"]),
     ("TAIL", ["pair/0"]),
     ("TAIL", ["pair/1"]),
 ]
