@@ -54,7 +54,7 @@ that run, and the schematic VREF over temperature from `make curves-schematic` o
 | Block | Circuit |
 |---|---|
 | malgap_core | Kuijk core: Q1 (16 npn13G2) and Q2 (128) at 1:8 as a common-centroid 3x3 tile array, R1 = R2, R3 for the PTAT current, and the string RTOP/RBOT from VREF; 86 leakage-balance npn on VA and 26 dummies. Drawn: 255 x 194 um |
-| malgap_amp | two-stage Miller error amplifier, PMOS input pair, a clamp on VG and a starved-stage detector with hysteresis. Drawn: 132 x 160 um |
+| malgap_amp | two-stage Miller error amplifier, PMOS input pair, a clamp on VG, a starved-stage detector with hysteresis and a limit on the second stage's gate. Drawn: 144 x 158 um |
 | malgap_out | the regulated output stage: MB (a fixed part from PZ and a part servoed from X, class AB), MF, MS, the local loop's compensation, 10 pF on VREF, the VG clamp and VREF's discharge in sleep |
 | malgap_bias | self-biased bias: a PTAT loop and a flat PZ reference |
 | malgap_startup | kicks the bias loop out of its zero-current state and lets go once it runs |
@@ -304,8 +304,10 @@ top level are not drawn.
   low, so VREF sits near 0.95 V (the follower's Vsg) instead of rising towards VDD. It trips near 49% of
   the first stage's current and lets go near 76% (rows detector_release and detector_hysteresis), so it
   does not chatter while the supply crosses its threshold.
-- **Slow supply ramps.** On a 10 ms supply ramp VREF peaks above 1.30 V at tt and ff_cold before it
-  settles (row slow_ramp_10ms_peak, open); the 1 ms ramp stays below it (row slow_ramp_peak).
+- **Slow supply ramps.** On a 10 ms supply ramp VREF peaks just below 1.30 V at ss_cold (row
+  slow_ramp_10ms_peak: 1.296 V, `signoff sim signoff/malgap.toml slow_ramp_10ms --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot` on the tree of commit 044e86a, with the amplifier's N1 limit; 1.318 V
+  in the CI run of 8a356b2), and the 1 ms ramp stays well below it (row slow_ramp_peak).
 - **Supply dips.** After dips of the supply to 2.1 down to 0 V for 5 us, with 1 us or 10 us edges, and
   after a 5 us dip to 1.2 V, VREF comes back without passing 1.30 V (rows dips_peak, dips_peak_slow_edges,
   dip_peak): in dropout the VG clamp keeps X and VG near their regulated levels, so MB's returning current
