@@ -59,7 +59,7 @@ the main loop settles the last 0.18 V.
 
 Other rows (extracted amplifier and core, `signoff sim signoff/malgap.toml BENCH --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`, with `--at cload=2p` and `--at cload=20p` where
-the rows use them), on the drawing of 044e86a unless marked d87a9a4 (the limit at the rows' ends):
+the rows use them), all on the drawing of 044e86a:
 - detector (`--samples 20`): release at most 80.0% (ss_cold, mean plus 3 sigma), hysteresis at
   least 24.3% (ff_hot, sample 2);
 - dips: at most 1.2887 V with 1 us edges (ss_cold, 20 pF, the 1.6 V dip) and 1.2774 V with 10 us
@@ -77,14 +77,15 @@ the rows use them), on the drawing of 044e86a unless marked d87a9a4 (the limit a
   settling at most 8.18 us (ss_hot, 20 pF);
 - iq: 43.99 uA at tt and 54.90 uA at ff_hot (43.36 and 53.93 uA in the CI run of 8a356b2): the
   limit's copy and reference draw 0.6 to 1 uA;
-- dip (d87a9a4): peak at most 1.2453 V (ff_cold, 2 pF; 1.2374 V in the CI run of 8a356b2);
-- wake_pd at ss_hot, 20 pF, 20 mismatch samples (d87a9a4): 7.91 to 8.38 us (11.17 to 11.59 us in
-  the CI run of 8a356b2);
-- supply_step and load_step at ss_hot and tt (d87a9a4): the largest excursions 27.0 and -30.4 mV
-  (supply, ss_hot, 20 pF, 20 uA; 26.9 and -29.1 mV in the CI run) and -34.8 and 35.1 mV (load,
-  ss_hot, 2 pF; -34.8 and 35.1 mV), recovery at most 2.6 us (supply down-step at tt, 20 pF, 20 uA);
-- MB's peak (stretch rows, missed before as well): 70.3 uA on the ramp, 100.9 uA at PD release and
-  85.1 uA in the dips, all at ff_cold (68.6, 100.2 and 83.9 uA in the CI run of 8a356b2).
+- dip: peak at most 1.2427 V (ff_cold, 2 pF; 1.2374 V in the CI run of 8a356b2);
+- wake_pd at ss_hot, 20 pF, 20 mismatch samples: 8.01 to 8.40 us (11.17 to 11.59 us in the CI run
+  of 8a356b2);
+- supply_step and load_step at ss_hot and tt: the largest excursions 27.2 and -29.4 mV (supply,
+  ss_hot, 20 pF, 20 uA; 26.9 and -29.1 mV in the CI run) and -34.8 and 35.1 mV (load, ss_hot,
+  2 pF; the same in the CI run), recovery at most 1.68 us (supply down-step, ss_hot, 20 pF);
+- MB's peak (stretch rows, missed before as well): 70.3 uA on the ramp, 100.9 uA at PD release,
+  85.1 uA in the dips and 80.4 uA in the dip, all at ff_cold (68.6, 100.2, 83.9 and 80.4 uA in the
+  CI run of 8a356b2).
 
 Attempts, on scratch runs: the run folder of the corner's `signoff sim` (deck and netlists) run by
 ngspice directly, with the amplifier's schematic variant in place of its extraction, or with the
