@@ -5,28 +5,31 @@ XMCASSINK VCAS NB VSS VSS sg13_hv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u
 XMCASDIODE VCAS VCAS VDD VDD sg13_hv_pmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ leaves MB 0.5 V at 2.7 V, -40 C
 
 * FIXED SOURCE
-* 8 fingers of the PZ reference, 16 uA at tt: the core, the string and I_F at every
-* corner, the least MB carries while the servo is parked
+* 10 fingers of the PZ reference, 20 uA at tt: the core, the string and I_F at every
+* corner while the servo is parked, and with the servo the level that keeps MS at 8 uA
+* or more at 20 uA of load at ss_hot, so X moves little on a load step
 XMB1 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB2 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB3 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB4 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMB5 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMBCAS VREF VCAS YB VDD sg13_hv_pmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u  $ wide and short, so MB keeps its headroom at 2.7 V
 
 * SERVOED SOURCE
-* MBS = 10 (I_CAP - I_MS/5): push-pull from X inside the local loop, 41 uA at most, none
-* once MS carries 20 uA. Its error reaches MS divided by 3, so short devices will do. Their
-* small gates and SG's 1 uA at no load keep SG's pole well above the local crossover.
-XMCAP1 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ I_CAP, two PZ units
+* MBS = 6.67 (I_CAP - I_MS/3.33): push-pull from X inside the local loop, 41 uA at most, none
+* once MS carries 20 uA. A ratio of 6.67 rather than 10 puts 1 to 3 uA in M and SG, so the
+* same mirror devices match better and SG's pole stays above the local crossover.
+XMCAP1 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ I_CAP, three PZ units
 XMCAP2 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMREP M X VSS VSS sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ MS/5
-XMMD M M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ carries I_CAP - I_MS/5
+XMCAP3 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMREP M X VSS VSS sg13_hv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ MS/3.33, wide for matching to MS
+XMMD M M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ carries I_CAP - I_MS/3.33; short, so M's pole stays above the local crossover
 XMMN SG M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSD SG SG VDD VDD sg13_hv_pmos w=1.6u l=0.5u ng=1 ad=0.54p as=0.54p pd=3.88u ps=3.88u  $ MBS/10
-XMBS1 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x2.5
-XMBS2 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x2.5
-XMBS3 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x2.5
-XMBS4 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x2.5
+XMSD SG SG VDD VDD sg13_hv_pmos w=2.4u l=0.5u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  $ MBS/6.67
+XMBS1 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.67
+XMBS2 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.67
+XMBS3 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.67
+XMBS4 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.67
 * parked at zero while the first stage is starved
 XMPARKM M STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -34,7 +37,7 @@ XMPARKM M STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u
 * MF's well is tied to VREF to avoid body effect
 XMF X VG VREF VREF sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 2.5 uA; its Vsg puts VG near 0.37 V at tt
 XMSINK X NB VSS VSS sg13_hv_nmos w=5u l=8u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ I_F 2.5 uA
-XMS VREF X VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ 7 to 16 uA; gm/C_L sets the local crossover
+XMS VREF X VSS VSS sg13_hv_nmos w=20u l=1u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ 8 to 20 uA; gm/C_L sets the local crossover
 
 * LOCAL COMPENSATION
 XRLOCAL VREF CLOCAL VSS rppd w=2u l=154u  $ 20 kohm, adds 9 deg at 20 pF and 150 C

@@ -29,6 +29,11 @@ Attempts under mismatch, same command:
    mismatch and up to 40.2 mV with it (12 samples beyond 36 mV), because M's pole fell with the larger
    gates and the servo answered later within the edge; one stability run at tt, 2 pF, 20 uA also found a
    false operating point near 0.99 V. Not kept.
+2. The servo re-sized for matching (shunt-floor-mismatch.md): a mirror ratio of 6.67 instead of 10 from
+   three PZ units, a replica of MS/3.33 (6u/1u), the same servo gain of 2, and the fixed part at 10
+   units. MS runs between 14.8 and 8.2 uA at ss_hot, so X moves less, and its spread is 0.49 uA instead
+   of 0.74: -32.4 and 32.5 mV without mismatch, -30.4 to -35.1 mV up and 30.4 to 35.3 mV down with it
+   (sample 1 the worst, the lowest MS at 20 uA and the highest VREF). Kept.
 
-The next attempt is more of the fixed part (10 PZ units instead of 8), so that MS moves between higher
-currents, with a longer XMSD and MBS pair.
+Cause: the excursion follows MS's current at 20 uA, about 3 mV per uA at ss_hot, so both the mirrors'
+spread and MS's level set it. Fix: attempt 2. The margin is 0.7 mV at the worst of 20 samples.
