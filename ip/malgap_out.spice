@@ -5,31 +5,29 @@ XMCASSINK VCAS NB VSS VSS sg13_hv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u
 XMCASDIODE VCAS VCAS VDD VDD sg13_hv_pmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ leaves MB 0.5 V at 2.7 V, -40 C
 
 * FIXED SOURCE
-* 10 fingers of the PZ reference, 20 uA at tt: the core, the string and I_F at every
-* corner while the servo is parked, and with the servo the level that keeps MS at 8 uA
-* or more at 20 uA of load at ss_hot, so X moves little on a load step
+* 8 fingers of the PZ reference, 16 uA at tt: the core, the string and I_F at every
+* corner, the least MB carries while the servo is parked
 XMB1 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB2 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB3 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMB4 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMB5 YB PZ VDD VDD sg13_hv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMBCAS VREF VCAS YB VDD sg13_hv_pmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u  $ wide and short, so MB keeps its headroom at 2.7 V
 
 * SERVOED SOURCE
-* MBS = 6.67 (I_CAP - I_MS/3.33): push-pull from X inside the local loop, 41 uA at most, none
-* once MS carries 20 uA. A ratio of 6.67 rather than 10 puts 1 to 3 uA in M and SG, so the
-* same mirror devices match better and SG's pole stays above the local crossover.
+* MBS = 7.6 (I_CAP - I_MS/3.6): push-pull from X inside the local loop, 46 uA at most, none
+* once MS carries 22 uA. A ratio of 7.6 rather than 10 from three PZ units puts 1.5 to 3.6 uA
+* in M and SG, so their mirrors match better, and SG's pole stays above the local crossover.
 XMCAP1 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ I_CAP, three PZ units
 XMCAP2 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMCAP3 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMREP M X VSS VSS sg13_hv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ MS/3.33, wide for matching to MS
-XMMD M M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ carries I_CAP - I_MS/3.33; short, so M's pole stays above the local crossover
-XMMN SG M VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSD SG SG VDD VDD sg13_hv_pmos w=2.4u l=0.5u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  $ MBS/6.67
-XMBS1 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.67
-XMBS2 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.67
-XMBS3 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.67
-XMBS4 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.67
+XMREP M X VSS VSS sg13_hv_nmos w=5.5u l=1u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u  $ MS/3.6, wide for matching to MS
+XMMD M M VSS VSS sg13_hv_nmos w=1u l=1.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ carries I_CAP - I_MS/3.6; 1.5 um long for matching
+XMMN SG M VSS VSS sg13_hv_nmos w=1u l=1.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSD SG SG VDD VDD sg13_hv_pmos w=2.1u l=0.5u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u  $ MBS/7.6
+XMBS1 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.9
+XMBS2 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.9
+XMBS3 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.9
+XMBS4 YB SG VDD VDD sg13_hv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ x1.9
 * parked at zero while the first stage is starved
 XMPARKM M STARVED VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

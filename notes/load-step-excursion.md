@@ -29,11 +29,18 @@ Attempts under mismatch, same command:
    mismatch and up to 40.2 mV with it (12 samples beyond 36 mV), because M's pole fell with the larger
    gates and the servo answered later within the edge; one stability run at tt, 2 pF, 20 uA also found a
    false operating point near 0.99 V. Not kept.
-2. The servo re-sized for matching (shunt-floor-mismatch.md): a mirror ratio of 6.67 instead of 10 from
-   three PZ units, a replica of MS/3.33 (6u/1u), the same servo gain of 2, and the fixed part at 10
-   units. MS runs between 14.8 and 8.2 uA at ss_hot, so X moves less, and its spread is 0.49 uA instead
-   of 0.74: -32.4 and 32.5 mV without mismatch, -30.4 to -35.1 mV up and 30.4 to 35.3 mV down with it
-   (sample 1 the worst, the lowest MS at 20 uA and the highest VREF). Kept.
+2. The servo re-sized for matching, with the fixed part at 10 PZ units instead of 8 and the mirror
+   ratio 6.67 from three units (attempt 7 of shunt-floor-mismatch.md): -32.4 and 32.5 mV without
+   mismatch, -35.1 and 35.3 mV at the worst of 20 samples. Not kept: the two more fixed units charge
+   VREF while the starved-stage detector parks the servo, and when it lets go the servo's full cap
+   lifts VREF from there: the dip to 1.2 V peaked at 1.321 V and the dips at 1.324 V, both at ss_cold,
+   2 pF (`signoff sim signoff/malgap.toml iq vref dips dip wake_pd wake_ramp --samples 0 -j 2`; at
+   most 1.237 and 1.273 V in the CI run of 8a356b2).
+3. The fixed part back at 8 units and the level carried by the servo instead: MBS = 7.6 (I_CAP -
+   I_MS/3.6), three PZ units, mirror 1u/1.5u (attempt 9 of shunt-floor-mismatch.md). MS runs between
+   14.7 and 8.2 uA at ss_hot, so X moves less, and its spread is 0.54 uA instead of 0.74: -32.2 and
+   32.2 mV without mismatch, -30.5 to -34.9 mV up and 30.6 to 35.0 mV down with it (sample 7 the
+   worst). Kept.
 
 Cause: the excursion follows MS's current at 20 uA, about 3 mV per uA at ss_hot, so both the mirrors'
-spread and MS's level set it. Fix: attempt 2. The margin is 0.7 mV at the worst of 20 samples.
+spread and MS's level set it. Fix: attempt 3; 1.0 mV of margin at the worst of 20 samples.
