@@ -15,7 +15,7 @@ XMBCAS VREF VCAS YB VDD sg13_hv_pmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u
 
 * SERVOED SOURCE
 * MBS = 7.6 (I_CAP - I_MS/3.6): push-pull from X inside the local loop, 46 uA at most, none
-* once MS carries 22 uA. A ratio of 7.6 rather than 10 from three PZ units puts 1.5 to 3.6 uA
+* once MS carries 22 uA. A ratio of 7.6 rather than 10 from three PZ units puts 1.4 to 3.5 uA
 * in M and SG, so their mirrors match better, and SG's pole stays above the local crossover.
 XMCAP1 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ I_CAP, three PZ units
 XMCAP2 M PZ VDD VDD sg13_hv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
