@@ -58,4 +58,7 @@ peak at most 1.242 V, the dips' 1.277 V (1 us edges) and 1.275 V (10 us edges). 
 servo's cap: 104.7 uA at PD release, 72.9 on the 10 us ramp, 84.0 through the dip and 88.8 through the
 dips, all at ff_cold (100.2, 68.6, 80.4 and 83.9 uA in the CI run of 8a356b2). The case at tt, 6 pF,
 20 uA gave no loop gain: its operating point, found from the power-up's nodesets (VREF 1.2006 V there),
-fell to the zero-current state (VREF -0.444 V), as two mismatch samples did before.
+fell to the zero-current state (VREF -0.444 V), as two mismatch samples did before. `signoff sim
+signoff/malgap.toml stability --corner ss_hot --at cload=20p --at iload=20u --samples 20 -j 2` lost 4 of
+20 samples the same way (VREF near -0.36 V); the other 16 gave 73.4 to 74.4 deg local and 76.9 to
+77.2 deg main.
