@@ -63,7 +63,8 @@ pole on TRIP or RELAY added lag (attempt 2).
    slow_ramp_10ms pd_pulse vref --samples 0 -j 2`, XMPROP x4, XMHOLD x2, XMTURNF x3); with XMTURNF at
    x7.5, so the MF trip keeps its gain of 15 into HOLD, 1.277 V at ss_cold and 1.211 V at ss_hot
    (`signoff sim signoff/malgap.toml slow_ramp_10ms --corner ss_cold,ss_hot -j 2`); the ss_hot run took
-   30.7 s of analysis, against the 349 s above on a loaded machine.
+   30.7 s of analysis, against 218.9 s at ss_hot and 293.4 s at ff_hot for the clamp as built on the
+   same machine (`signoff sim signoff/malgap.toml slow_ramp_10ms --corner ss_hot,ff_hot -j 2`).
    Failed on the dips (`signoff sim signoff/malgap.toml dips --corner ss_cold,tt --at cload=2p`, the
    second row from the run of all corners below; 1 us edges, the amplifier and core extracted; highest
    VREF, in the dip to 1.4 V at tt and to 1.4 or 1.0 V at ss_cold):
