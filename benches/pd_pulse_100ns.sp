@@ -14,10 +14,10 @@ Cload vref 0 {cload}
 Iload vref 0 {iload}
 
 .control
-tran 100n 110u
+tran 100n 80u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)
-meas tran lowest_vref_v min v(vref) from=40u to=110u
+meas tran lowest_vref_v min v(vref) from=40u to=80u
 .endc
 .end

@@ -515,6 +515,27 @@ taken up here; a sixth, C1, was found while cutting CI's time.
        beside load variants (ci-cost-trims.md). CPU time of the final run: see the README.
      - tests/cases/shortened_runs_2.csv and settled_seeded_runs.csv (every figure, old against new);
        ci_cpu on the pending list while above 150.
+   * - N3
+     - The 10 us ramp's wake-up at ss, 2.7 V, 27 C, 20 pF took 21.5 us. The review read it as the
+       detector's hold of VG; in the waveforms the detector did not trip at all, so the VG clamp lifted
+       HOLD (the amplifier's N1) to 1.35 V against its regulated 0.76 V while VREF was below Vsg of MF,
+       and the first stage took 6 us to bring N1 back before the main loop's linear settling.
+     - serious
+     - A limit on N1 in the amplifier: a quarter copy of MGAIN against 1 uA from PB sinks only its
+       excess, so N1 stops about 0.2 V above its regulated level; the Miller capacitor at 2.0 pF
+       (wake-ramp-n1-windup.md). Main-loop margin 65.3 deg at worst (69.7 before).
+     - wakeup_ramp_ss_27c, wakeup_ramp, wakeup_ramp_mismatch (aim 17 us), pm_main.
+   * - N4
+     - The class AB servo's 1u/1u mirror, copied ten times into MBS, spread MS's current: the shunt's
+       floor at 20 uA was 4.78 uA at mean less 3 sigma at ss_hot, and the load step under mismatch
+       moved VREF by up to 40.7 mV.
+     - serious
+     - The servo at a ratio of 7.6 from three PZ units, its replica 5.5u/1u and its mirror 1u/1.5u, so
+       the mirrors carry 1.4 to 3.5 uA; the fixed part stays at eight units (ten charged VREF when the
+       servo let go, and dips_peak rose to 1.324 V at ss_cold) (shunt-floor-mismatch.md,
+       load-step-excursion.md). MB's peak at wake grows by 4 to 5 uA (printed rows).
+     - shunt_floor_mismatch, shunt_floor_no_load_mismatch, load_step_*_excursion_mismatch,
+       iq_every_corner, dips_peak.
    * - N5
      - Two of twenty loop-gain samples at ss_hot and runs at four crossings gave no figure, and a retried
        point moved PSRR by 7.6 dB at tt: at tt direct Newton never converges (the kit's npn13G2 flips
@@ -527,3 +548,13 @@ taken up here; a sixth, C1, was found while cutting CI's time.
        whose main-loop crossover differs by up to 11% (sample 4); the power-up's is kept.
      - pm_main_mismatch, pm_local_mismatch (all 20 samples); tests/test_settled.py,
        tests/test_settled_runs.py.
+   * - C1
+     - In a brown-out near a 1 V supply at ss_hot and ff_hot the output stage is in dropout and VREF
+       oscillates by 25 to 50 mV at about 270 kHz: the MS-keyed trip of the VG clamp acts through HOLD,
+       where the Miller capacitor integrates it, around a path that lags in dropout. The 10 ms ramp
+       spends about 85% of its run there.
+     - minor
+     - Not mended: seven attempts (brownout-clamp-limit-cycle.md). A proportional path onto VG settles
+       it but raises the dips' peak above 1.30 V at tt or ss_cold; the supply lies far below the
+       specification's 2.7 V, and the rows through that window are met.
+     - dips_peak, dips_lowest, slow_ramp_10ms_peak, startup_slow_ramp_10ms; the 10 ms ramp's run time.

@@ -297,10 +297,12 @@ def ngspice(folder, name, text):
 
 
 def transistor_run(folder, header, netlist):
-    """The whole macro's VREF(T), from the tc deck's circuit as the tc bench runs it (malgap.temperature)."""
+    """The whole macro's VREF(T), from the tc deck's circuit by the tc bench's temperature steps
+    (malgap.temperature) without its anchors' power-ups: the tc bench checks the chain at the same corner,
+    and a chain on another solution would show here as a gap to the model."""
     circuit, _ = settled.compose(TC_DECK.read_text(), header, netlist, {})
     try:
-        found, _ = temperature.sweep(folder, circuit)
+        found, _ = temperature.sweep(folder, circuit, anchors=())
     except (temperature.TemperatureError, settled.SettleError) as error:
         raise ModelError(str(error)) from None
     temperature.write_table(Path(folder) / "tc.dat", found)

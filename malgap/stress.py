@@ -11,7 +11,7 @@ from malgap.settled import TOP, SettleError, ngspice, subcircuit
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 OTHER_KIT_DEVICES = ("rppd", "rhigh", "rsil", "npn13g2", "cap_cmim", "ptap1", "ntap1")
-ASLEEP, AWAKE = 35e-6, 110e-6
+ASLEEP, AWAKE = 35e-6, 75e-6
 
 
 class StressError(Exception):
@@ -66,7 +66,7 @@ xdut vdd 0 pd vref malgap
 Cload vref 0 20p
 
 .control
-tran 50n 120u
+tran 50n 80u
 set wr_singlescale
 set wr_vecnames
 wrdata stress.dat {" ".join(f"v({node})" for node in nodes)}

@@ -137,12 +137,14 @@ def gap_uv(chained, anchors):
     return max(abs(chained[celsius] - vref) for celsius, vref in anchors.items()) * 1e6
 
 
-def sweep(folder, circuit, celsius=CELSIUS):
-    """VREF at each temperature and the chain's gap to the anchors (None where every point was powered up)."""
+def sweep(folder, circuit, celsius=CELSIUS, anchors=ANCHORS):
+    """VREF at each temperature and the chain's gap to the anchors' power-ups (None where every point was
+    powered up; 0 where no anchor was asked for, and only the kink check stands)."""
     folder = Path(folder)
     chained = chain(folder, circuit, START, celsius)
-    anchors = {temperature: power_up(folder, circuit, temperature) for temperature in ANCHORS}
-    gap, kink = gap_uv(chained, anchors), largest_kink_uv(chained | anchors)
+    anchors = {temperature: power_up(folder, circuit, temperature) for temperature in anchors}
+    gap = gap_uv(chained, anchors) if anchors else 0.0
+    kink = largest_kink_uv(chained | anchors)
     if gap <= ANCHOR_UV and kink <= KINK_UV:
         return chained | anchors, gap
     print(f"note: the chain is {gap:.1f} uV from an anchor's power-up and {kink:.0f} uV off the line through "

@@ -150,3 +150,13 @@ def test_written_table_reads_back_as_the_tc_measure_expects(tmp_path):
     assert lines[0] == "temperature vref" and lines[1].split()[0] == "-40"
     celsius, (vref,) = measure.read_table(str(tmp_path / "tc.dat"), "temperature")
     assert list(celsius) == sorted(found) and vref[-1] == pytest.approx(curve(150))
+
+
+def test_a_chain_without_anchors_powers_up_once_and_still_checks_its_kinks(runs, tmp_path):
+    found, gap = temperature.sweep(tmp_path, "circuit", anchors=())
+    assert gap == 0.0 and sorted(found) == sorted(temperature.CELSIUS)
+    assert [celsius for kind, celsius, _ in runs.log if kind == "power_up"] == [27]
+    runs.log.clear()
+    runs.offset = {100: 3e-3}
+    found, gap = temperature.sweep(tmp_path, "circuit", anchors=())
+    assert gap is None and found[100] == pytest.approx(curve(100))

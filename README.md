@@ -42,9 +42,11 @@ second-stage gate as a port, which the output stage's VG clamp drives (net HOLD 
 loop is out of regulation, so VREF does not overrun when the supply ramps or returns from a dip.
 
 MB is class AB. A fixed part of eight PZ units (16 uA at tt) covers the core, the string and I_F. A
-servoed part of up to 41 uA follows X: a replica of MS takes its share from two PZ units at node M,
-and what is left is mirrored ten times into MBS, so the servo sources less as MS sinks more and a load
-step's current comes from X inside the local loop. MS keeps about 14 uA at no load and 7 uA at 20 uA.
+servoed part of up to 46 uA follows X: a replica of MS takes its share from three PZ units at node M,
+and what is left is mirrored 7.6 times into MBS, so the servo sources less as MS sinks more and a load
+step's current comes from X inside the local loop. The mirrors carry 1.4 to 3.5 uA, enough for them to
+match and for SG's pole to stay above the local crossover. MS keeps about 15 uA at no load and 8 uA at
+20 uA at ss_hot.
 The servo is off in sleep and while STARVED. The VG clamp lifts HOLD while MS carries less than 2.5 uA,
 so in dropout X and VG stay near their regulated levels and VREF does not overshoot when the supply
 returns. 10 pF of cmim on VREF holds the local loop's margin with 2 pF outside.

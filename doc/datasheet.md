@@ -219,10 +219,10 @@ Each term is taken from a block run at the corner (benches/model/): VBE1 and dVB
 loop closed by an ideal source over -40 to 150 C; K and G from the core's resistor strings, typed from its
 schematic; beta and the core's own noise from the core with VREF held at the loop's point; Vos, the
 amplifier's gain and its input noise from the amplifier in a follower connection; the start-up's delay
-from the bias, start-up and PD buffer blocks. The whole macro's VREF(T) is simulated in the same bench, as
-the tc bench does it (thirteen temperatures: a supply ramp at 27 C, then steps from each settled
-temperature, checked against supply ramps at -40 and 150 C), and the largest gap is the figure
-model_agreement.
+from the bias, start-up and PD buffer blocks. The whole macro's VREF(T) is simulated in the same bench, by
+the tc bench's temperature steps (thirteen temperatures: a supply ramp at 27 C, then steps from each
+settled temperature; the tc bench also checks them against supply ramps at -40 and 150 C), and the largest
+gap is the figure model_agreement.
 
 Model figures of the CI run (bench model), beside the transistors' (extracted core and amplifier):
 

@@ -33,6 +33,11 @@ over the five corners unless a corner is named.
 | M6, ramp wake-up waits near 0.9 V | wakeup_ramp, wakeup_ramp_mismatch, wakeup_ramp_ss_27c | within 20 us; the aim of 17 us for every sample is missed (notes/wake-ramp-detector-release.md) |
 | M7, slow ramps and short PD pulses | slow_ramp_10ms and pd_pulse_100ns benches; rows startup_slow_ramp_10ms, pd_pulse_100ns_* | the simulator no longer stops; see the datasheet |
 | M8, CI cost | CPU time of `.ci/run` on a clean clone; tests/test_shortening.py (every figure of the shortened benches against the old ones) | see the closing figures in the README |
+| N1, CI cost of 242 CPU-minutes | CPU time of `.ci/run` on a clean clone; tests/test_shortening.py (tests/cases/shortened_runs_2.csv) and tests/test_settled_runs.py (settled_seeded_runs.csv): every figure of the changed benches against the old ones | CI_RESULT |
+| N3, ramp wake-up at ss, 2.7 V, 27 C, 20 pF | wake_ramp at the five corners, 2 and 20 pF; rows wakeup_ramp, wakeup_ramp_ss_27c, wakeup_ramp_mismatch | N3_RESULT |
+| N4, shunt floor and load step under mismatch | loadreg and load_step with 20 samples at ss_hot; rows shunt_floor_mismatch, shunt_floor_no_load_mismatch, load_step_*_excursion_mismatch | N4_RESULT |
+| N5, small-signal operating points | stability, psrr and noise at the power-up's state, checked (malgap/settled.py); rows pm_main_mismatch, pm_local_mismatch; tests/test_settled.py | N5_RESULT |
+| C1, clamp oscillation in a brown-out near 1 V | notes/brownout-clamp-limit-cycle.md (scratch runs at fixed supplies); the 10 ms ramp's run time at ss_hot and ff_hot | not mended; seven attempts recorded |
 
 ## Crossings
 
