@@ -10,6 +10,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 TABLE = CASES / "shortened_runs.csv"            # the tree of 6a216f2's circuit, every shortened bench but tc and model
 TEMPERATURE_TABLE = CASES / "shortened_tc.csv"  # the tree with the mended PD buffer, tc and model at the five corners
 SECOND_TABLE = CASES / "shortened_runs_2.csv"   # the circuit of eb5837d: the temperature chain, trimmed runs, coarser steps
+THIRD_TABLE = CASES / "shortened_runs_3.csv"    # the circuit of 170db3a: the clean-clone run's folders against trimmed runs
+THIRD_ROUND = ("model", "pd_pulse_100ns", "wake_ramp", "wake_pd", "stress")
 WHOLE_RUN = ("vref", "iq", "loadreg", "pd", "pd_open", "psrr", "stability", "noise", "stress", "wake_pd", "wake_ramp",
              "load_step", "supply_step", "dip", "pd_pulse")
 SECOND_ROUND = ("tc", "model", "dips", "detector", "dip", "pd_pulse", "wake_pd", "supply_step", "load_step", "vref", "iq",
@@ -25,7 +27,8 @@ def read_table(path=TABLE):
 # THE RECORDED COMPARISON
 
 def test_every_shortened_figure_within_its_tolerance():
-    rows = [row for row in read_table() + read_table(TEMPERATURE_TABLE) + read_table(SECOND_TABLE) if row["new"]]
+    rows = [row for row in read_table() + read_table(TEMPERATURE_TABLE) + read_table(SECOND_TABLE)
+            + read_table(THIRD_TABLE) if row["new"]]
     assert len(rows) > 4000
     outside = [row for row in rows if abs(float(row["new"]) - float(row["old"])) > float(row["tolerance"])]
     assert not outside, "\n".join(f"{row['run']} {row['figure']}: {row['old']} -> {row['new']}" for row in outside)
@@ -106,3 +109,10 @@ def test_missing_run_or_figure_fails(tmp_path):
         shortening.compare(tmp_path / "old", tmp_path / "new")
     with pytest.raises(ShorteningError, match="no such folder"):
         shortening.compare(tmp_path / "old", tmp_path / "absent")
+
+
+def test_third_table_spans_every_corner_of_each_bench():
+    rows = read_table(THIRD_TABLE)
+    assert all(row["new"] and not row["error"] for row in rows)
+    for bench in THIRD_ROUND:
+        assert {corner_of(row["run"]) for row in rows if row["run"].startswith(bench + "/")} == CORNERS, bench

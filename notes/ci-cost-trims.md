@@ -31,6 +31,13 @@ tests/cases/shortened_runs_2.csv holds every figure of the old and new benches, 
 corner: 2,390 figures, each within the tolerance of its unit. The old benches ran on a worktree of eb5837d, the new
 ones on the same circuit.
 
+After the clean-clone run of 170db3a (153 CPU-minutes), runs trimmed again the same way: pd_pulse_100ns at
+80 us (was 110), wake_pd and wake_ramp at 60 us (70), the gate stress run at 80 us with its awake instant
+at 75 us (120 and 110); and the model's temperature steps without the anchors' power-ups, which the tc
+bench keeps at the same corner (a chain on another solution would show in the model as a gap). Each at the
+five corners against that run's own folders: tests/cases/shortened_runs_3.csv, 269 figures, each within
+its tolerance.
+
 Not changed, with the reason:
 - The small-signal benches: their operating point now comes from a transient operating point for each
   analysis (notes/small-signal-transient-op.md), which costs about as much as the old fallback did.
