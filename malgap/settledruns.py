@@ -18,7 +18,7 @@ import sys
 from pathlib import Path
 
 from malgap.settled import SettleError, read_table
-from malgap.shortening import ShorteningError, figures, runs
+from malgap.shortening import ShorteningError, figures, paired
 
 BENCHES = ("psrr", "stability", "noise")
 
@@ -63,20 +63,15 @@ def operating_vref(folder, found):
 
 def compare(old_spec, *new_specs):
     """Lines of (run, figure, old or None, new, tolerance, old VREF, new VREF, old error)."""
-    old_runs, new_runs = runs(old_spec), {}
-    for spec in new_specs:
-        new_runs |= runs(spec)
     lines = []
-    for key, folder in old_runs.items():
-        if key.split("/")[0] not in BENCHES:
-            continue
-        if key not in new_runs:
+    for key, folder, new_folder in paired(old_spec, new_specs, BENCHES):
+        if new_folder is None:
             raise ShorteningError(f"the new run has no folder {key}")
         old, old_error = figures(folder)
-        new, new_error = figures(new_runs[key])
+        new, new_error = figures(new_folder)
         if new_error or not new:
             raise ShorteningError(f"{key}: the new run gives no figure ({new_error or 'nothing printed'})")
-        old_vref, new_vref = operating_vref(folder, old), operating_vref(new_runs[key], new)
+        old_vref, new_vref = operating_vref(folder, old), operating_vref(new_folder, new)
         if new_vref is None:
             raise ShorteningError(f"{key}: the new run gives no operating point")
         if old_error or not old:

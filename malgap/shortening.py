@@ -74,21 +74,27 @@ def tolerance(name, old):
     return max(absolute, relative * abs(old))
 
 
-def compare(old_spec, *new_specs, benches=SHORTENED):
-    """Lines of (run, figure, old, new or None, tolerance, error) for the given benches."""
+def paired(old_spec, new_specs, benches):
+    """(run, old folder, new folder or None) for each old run of the given benches; a later NEW spec
+    folder's run stands in for an earlier one's."""
     old_runs, new_runs = runs(old_spec), {}
     for spec in new_specs:
         new_runs |= runs(spec)
-    lines = []
     for key, folder in old_runs.items():
-        if key.split("/")[0] not in benches:
-            continue
+        if key.split("/")[0] in benches:
+            yield key, folder, new_runs.get(key)
+
+
+def compare(old_spec, *new_specs, benches=SHORTENED):
+    """Lines of (run, figure, old, new or None, tolerance, error) for the given benches."""
+    lines = []
+    for key, folder, new_folder in paired(old_spec, new_specs, benches):
         old, _ = figures(folder)
         if not old:
             continue
-        if key not in new_runs:
+        if new_folder is None:
             raise ShorteningError(f"the new run has no folder {key}")
-        new, error = figures(new_runs[key])
+        new, error = figures(new_folder)
         for name, value in old.items():
             if error:
                 # a run that stopped may still have printed measures, which are not its figures

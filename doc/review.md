@@ -46,49 +46,38 @@ outside CI, with `signoff sim` and `--samples 0` (no mismatch), at the crossings
 ranges allow: slow MOS at 3.6 V and -40 C, fast MOS at 2.7 V and 150 C, slow and fast MOS at 27 C and both
 supplies, and the passives crossed against the transistors (slow MOS with the fast rppd, cmim and npn
 corners, fast MOS with the slow ones, at -40 and 150 C and at 2.7 and 3.6 V). The run was made on the tree
-at commit 3e37a52; from 05:52 UTC on, its small-signal runs took the nodesets of 8e005c0 (which keeps the
-rail nodes of every block but the output stage's), the first crossings those of 3e37a52. The core and the
-amplifier were extracted (capacitance only) and the other four blocks schematic.
+at commit 170db3a, the circuit of this landing (the N1 limit, the re-sized servo and the small-signal runs
+at the power-up's state); the core and the amplifier were extracted (capacitance only) and the other four
+blocks schematic.
 
-How it was run: as before, the process crossings use the locked corners' process with `--at vdd=... --at
-temp=...`, and the passive crossings a scratch copy of the configuration, kept outside the repository and
-not committed, which includes the specification's limits file by absolute path and adds two corners (process
+How it was run: the process crossings use the locked corners' process with `--at vdd=... --at temp=...`,
+and the passive crossings a scratch copy of the configuration, kept outside the repository and not
+committed, which includes the specification's limits file by absolute path and adds two corners (process
 ss with res, cap and hbt "bcs", process ff with "wcs"). wake_pd and wake_ramp ran at 2 and 20 pF, stability
-at 2 and 20 pF with 0 and 20 uA, psrr at the four loads of its row. Two such runs went side by side with
-`-j 2` each, one a thread a ngspice run.
+and psrr at 2 and 20 pF with 0 and 20 uA. Four crossings ran side by side, one a thread a ngspice run.
 
 | Crossing | VREF, V | Iq, uA | wake PD, us | wake ramp, us | slow-ramp peak, V | PM main / local, deg | PSRR, dB | MS at 20 uA, uA |
 |---|---|---|---|---|---|---|---|---|
-| ss, 3.6 V, -40 C | 1.2036 | 37.2 | 11.6 | 14.4 | 1.204 | 72.3 / 61.2 | 68.1 | 8.83 |
-| ff, 2.7 V, 150 C | 1.1934 | 52.7 | 6.9 | 13.5 | 1.193 | 75.1 / 66.1 | 64.6 | 10.01 |
-| ss, 2.7 V, 27 C | 1.2068 | 38.6 | 12.2 | 21.5 | 1.207 | 74.4 / 65.9 | 65.2 | 7.55 |
-| ss, 3.6 V, 27 C | 1.2068 | 39.7 | 10.7 | 19.2 | 1.207 | 74.5 / 64.4 | 67.0 | 8.40 |
-| ff, 2.7 V, 27 C | 1.1968 | 47.5 | 7.6 | 15.5 | 1.197 | 72.3 / 62.1 | 68.3 | 10.84 |
-| ff, 3.6 V, 27 C | 1.1968 | 48.9 | 6.4 | 14.3 | 1.197 | 72.3 / 60.3 | 71.9 | 11.83 |
-| ss, fast passives, 2.7 V, -40 C | 1.1958 | 44.0 | 10.4 | 14.4 | 1.221 | 70.0 / 61.5 | 69.6 | 10.90 |
-| ss, fast passives, 3.6 V, -40 C | 1.1959 | 45.3 | 8.5 | 12.3 | 1.203 | 70.1 / 59.1 | 72.7 | 11.95 |
-| ss, fast passives, 2.7 V, 150 C | 1.1936 | 52.4 | 6.7 | 14.1 | 1.194 | 75.4 / 67.0 | 64.5 | 9.77 |
-| ss, fast passives, 3.6 V, 150 C | 1.1936 | 53.6 | 6.0 | 12.9 | 1.194 | 75.4 / 66.4 | 67.3 | 10.60 |
-| ff, slow passives, 2.7 V, -40 C | 1.2036 | 36.4 | 13.2 | 16.0 | 1.204 | 71.6 / 61.5 | 67.7 | 8.20 |
-| ff, slow passives, 3.6 V, -40 C | 1.2036 | 37.6 | 10.7 | 14.2 | 1.204 | 71.7 / 59.0 | 69.7 | 9.20 |
-| ff, slow passives, 2.7 V, 150 C | 1.2078 | 43.2 | 11.0 | 17.2 | 1.208 | 76.8 / 68.2 | 62.6 | 7.12 |
-| ff, slow passives, 3.6 V, 150 C | 1.2078 | 44.2 | 10.5 | 15.9 | 1.208 | 76.8 / 67.1 | 64.1 | 7.89 |
+| ss, 3.6 V, -40 C | 1.2036 | 41.1 | 6.7 | 14.6 | 1.204 | 68.3 / 62.7 | 67.4 | 9.67 |
+| ff, 2.7 V, 150 C | 1.1935 | 57.9 | 5.8 | 11.7 | 1.194 | 71.9 / 65.6 | 70.8 | 11.56 |
+| ss, 2.7 V, 27 C | 1.2068 | 42.7 | 8.3 | 16.1 | 1.207 | 71.3 / 65.8 | 67.5 | 8.76 |
+| ss, 3.6 V, 27 C | 1.2068 | 43.7 | 7.8 | 14.4 | 1.207 | 71.2 / 64.9 | 66.7 | 9.37 |
+| ff, 2.7 V, 27 C | 1.1968 | 52.5 | 5.6 | 13.2 | 1.200 | 68.6 / 62.0 | 74.8 | 12.36 |
+| ff, 3.6 V, 27 C | 1.1968 | 53.8 | 5.3 | 11.7 | 1.197 | 68.6 / 60.9 | 73.9 | 13.10 |
+| ss, fast passives, 2.7 V, -40 C | 1.1958 | 48.9 | 6.1 | 14.6 | 1.226 | 65.8 / 61.7 | 73.8 | 12.34 |
+| ss, fast passives, 3.6 V, -40 C | 1.1959 | 50.1 | 5.1 | 13.0 | 1.209 | 66.0 / 60.5 | 72.6 | 13.09 |
+| ss, fast passives, 2.7 V, 150 C | 1.1937 | 57.6 | 5.8 | 13.4 | 1.194 | 72.3 / 66.6 | 70.4 | 11.28 |
+| ss, fast passives, 3.6 V, 150 C | 1.1936 | 58.8 | 5.3 | 12.2 | 1.194 | 72.4 / 66.4 | 70.9 | 11.92 |
+| ff, slow passives, 2.7 V, -40 C | 1.2036 | 40.4 | 7.5 | 15.4 | 1.204 | 67.9 / 61.9 | 69.8 | 9.36 |
+| ff, slow passives, 3.6 V, -40 C | 1.2036 | 41.5 | 6.4 | 13.8 | 1.204 | 68.2 / 60.6 | 68.5 | 10.05 |
+| ff, slow passives, 2.7 V, 150 C | 1.2079 | 47.4 | 8.7 | 14.1 | 1.208 | 74.0 / 67.8 | 65.8 | 8.40 |
+| ff, slow passives, 3.6 V, 150 C | 1.2078 | 48.5 | 8.0 | 13.6 | 1.208 | 74.0 / 67.1 | 64.8 | 8.99 |
 
-Wake-up times are the worse of 2 and 20 pF; the margins and PSRR the least of the loads that gave a figure;
-MS at 20 uA is row shunt_floor's figure. MB's peak at PD release and on the ramp (printed rows mb_peak_*)
-ranged from 27 to 93 uA over the crossings.
+Wake-up times are the worse of 2 and 20 pF; the margins and PSRR the least of the four loads; MS at 20 uA
+is row shunt_floor's figure.
 
-What missed:
-- wakeup_ramp at ss, 2.7 V, 27 C, 20 pF: 21.49 us against 20 us (row wakeup_ramp_ss_27c, the same in the CI
-  run). VREF waits near 0.89 V from 11 to 16 us while the starved-stage detector holds VG and parks the
-  class AB servo. Open, on the pending list.
-- No figure from some small-signal runs (the dashes and the least of the remaining loads in the table): the operating point, found from the power-up's nodesets, fell to
-  the zero-current state or to the detector's latched state at ff, 2.7 V, 150 C (stability at 20 pF, 20 uA:
-  VREF -0.22 V; psrr at 20 pF, 20 uA), at ss, 2.7 V, 27 C (stability at 20 pF, no load: VREF 1.00 V; psrr at
-  20 pF, no load), at ff, 2.7 V, 27 C (psrr at 2 and 20 pF, 20 uA) and at ss with the fast passives, 3.6 V,
-  150 C (psrr at 2 pF, 20 uA). The detector's hysteresis gives the DC equations a second solution; the same
-  fault leaves two of pm_main_mismatch's 20 samples without a figure. Open.
-- The slow-ramp chatter of the earlier run is gone: at ss with the fast passives, 2.7 V, -40 C the 1 ms ramp
-  now peaks at 1.221 V (1.3004 V before).
-
-'crossings' stays on the pending list with these misses.
+Every run gave its figures and every row is met at every crossing. The ramp wake-up at ss, 2.7 V, 27 C,
+20 pF, which missed before (21.49 us), takes 16.1 us; the psrr and stability runs that gave no figure at
+four crossings give one. Only the printed rows of MB's peak current (mb_peak_wake_pd, mb_peak_wake_ramp,
+against 60 uA) pass their mark, as at the locked corners: up to 98.8 uA at PD release (ss with the fast
+passives, 3.6 V, -40 C, 20 pF).
