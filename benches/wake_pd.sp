@@ -17,7 +17,7 @@ Iload vref 0 {iload}
 .save all @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids]
 
 .control
-tran 50n 60u
+tran 50n 70u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(vref)
@@ -25,10 +25,10 @@ wrdata wake.dat v(vref)
 * column of wake.dat as VREF: KICK, the bias loop's node that the start-up lifts, and SENSE, the
 * kick's gate, which the running bias pulls down
 wrdata startup.dat v(xdut.kick) v(xdut.xstartup.sense)
-meas tran lowest_vref_v min v(vref) from=20u to=60u
-meas tran lowest_va_v min v(xdut.va) from=20u to=60u
-meas tran lowest_vb_v min v(xdut.vb) from=20u to=60u
-meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=20u to=60u
+meas tran lowest_vref_v min v(vref) from=20u to=70u
+meas tran lowest_va_v min v(xdut.va) from=20u to=70u
+meas tran lowest_vb_v min v(xdut.vb) from=20u to=70u
+meas tran mb_peak max @n.xdut.xout.xmbcas.nsg13_hv_pmos[ids] from=20u to=70u
 let mb_peak_ua = mb_peak*1e6
 print mb_peak_ua
 .endc

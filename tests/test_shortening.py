@@ -11,7 +11,7 @@ TABLE = CASES / "shortened_runs.csv"            # the tree of 6a216f2's circuit,
 TEMPERATURE_TABLE = CASES / "shortened_tc.csv"  # the tree with the mended PD buffer, tc and model at the five corners
 SECOND_TABLE = CASES / "shortened_runs_2.csv"   # the circuit of eb5837d: the temperature chain, trimmed runs, coarser steps
 THIRD_TABLE = CASES / "shortened_runs_3.csv"    # the circuit of 170db3a: the clean-clone run's folders against trimmed runs
-THIRD_ROUND = ("model", "pd_pulse_100ns", "wake_ramp", "wake_pd", "stress")
+THIRD_ROUND = ("model", "pd_pulse_100ns", "wake_ramp", "stress")
 WHOLE_RUN = ("vref", "iq", "loadreg", "pd", "pd_open", "psrr", "stability", "noise", "stress", "wake_pd", "wake_ramp",
              "load_step", "supply_step", "dip", "pd_pulse")
 SECOND_ROUND = ("tc", "model", "dips", "detector", "dip", "pd_pulse", "wake_pd", "supply_step", "load_step", "vref", "iq",

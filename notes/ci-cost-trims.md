@@ -32,11 +32,13 @@ corner: 2,390 figures, each within the tolerance of its unit. The old benches ra
 ones on the same circuit.
 
 After the clean-clone run of 170db3a (153 CPU-minutes), runs trimmed again the same way: pd_pulse_100ns at
-80 us (was 110), wake_pd and wake_ramp at 60 us (70), the gate stress run at 80 us with its awake instant
-at 75 us (120 and 110); and the model's temperature steps without the anchors' power-ups, which the tc
-bench keeps at the same corner (a chain on another solution would show in the model as a gap). Each at the
-five corners against that run's own folders: tests/cases/shortened_runs_3.csv, 269 figures, each within
-its tolerance.
+80 us (was 110), wake_ramp at 60 us (70), the gate stress run at 80 us with its awake instant at 75 us (120
+and 110); and the model's temperature steps without the anchors' power-ups, which the tc bench keeps at the
+same corner (a chain on another solution would show in the model as a gap). Each at the five corners
+against that run's own folders: tests/cases/shortened_runs_3.csv, 199 figures, each within its tolerance.
+wake_pd was cut to 60 us as well and went back to 70 us: in the clean-clone run of 17b99e4 the planted
+fault that makes the bias ten times slower to start no longer failed wakeup_pd with a figure, since two
+of its runs at ss_hot had not settled 10 us before their end and gave none.
 
 Not changed, with the reason:
 - The small-signal benches: their operating point now comes from a transient operating point for each
