@@ -1,8 +1,8 @@
 """Runs a small-signal deck at the operating point that a power-up transient reaches.
 
 The small-signal runs' operating point is found by ngspice's transient operating point alone: the
-deck's circuit with its sources at their DC values, run from zero for OP_TIME. Direct Newton, gmin
-stepping and source stepping are skipped, since none converges on this macro: the kit's npn13G2 at
+deck's circuit with its sources at their DC values, run for 30 us from the power-up's end (its block
+nodes held at t = 0 by .ic lines). Direct Newton, gmin stepping and source stepping are skipped, since none converges on this macro: the kit's npn13G2 at
 zero or reverse bias (the core's 26 dummies and 86 balance units) flips between two iterates from its
 junction initialisation, whatever the nodesets (notes/small-signal-rail-nodesets.md).
 
@@ -107,10 +107,16 @@ def compose(deck, header, netlist, parameters):
     return f'* settled run\n.include "{header}"\n.include "{netlist}"\n{circuit}', control[0]
 
 
-def power_up(circuit):
-    circuit, found = re.subn(r"(?im)^(Vsup\s+\S+\s+\S+)\s.*$", rf"\1 {RAMP}", circuit)
+def with_supply(circuit, waveform):
+    """The circuit with its supply source Vsup given the waveform (a PWL ramp, or DC {vdd})."""
+    circuit, found = re.subn(r"(?im)^(Vsup\s+\S+\s+\S+)\s.*$", lambda match: f"{match[1]} {waveform}", circuit)
     if found != 1:
         raise SettleError("the deck has no single supply source Vsup")
+    return circuit
+
+
+def power_up(circuit):
+    circuit = with_supply(circuit, RAMP)
     return (f"{circuit}\n.control\n{POWER_UP}\nwrnodev power_up.ic\nset wr_singlescale\nset wr_vecnames\n"
             "wrdata power_up.dat v(vref) v(xdut.starved)\n.endc\n.end\n")
 

@@ -19,7 +19,8 @@ LOGS = ("run.log", "post.log", "command.log")
 
 # the benches whose step bounds, lengths or method changed; the others run as before
 SHORTENED = ("vref", "tc", "iq", "loadreg", "pd", "pd_open", "psrr", "stability", "noise", "model", "stress",
-             "wake_pd", "wake_ramp", "load_step", "supply_step", "dip", "pd_pulse", "dips", "detector", "pd_open_high", "pd_release", "pd_pulse_100ns")
+             "wake_pd", "wake_ramp", "load_step", "supply_step", "dip", "pd_pulse", "dips", "detector",
+             "pd_open_high", "pd_release", "pd_pulse_100ns")
 
 # TOLERANCES
 # by the figure's unit, the end of its name: absolute and relative to the old value; a figure may move

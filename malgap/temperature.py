@@ -11,7 +11,6 @@ DC equations, and every temperature gets a power-up of its own instead.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -37,10 +36,10 @@ class TemperatureError(Exception):
 
 def held_supply(circuit):
     """The circuit with its supply source Vsup at its full level from the first instant."""
-    circuit, found = re.subn(r"(?im)^(Vsup\s+\S+\s+\S+)\s.*$", r"\1 DC {vdd}", circuit)
-    if found != 1:
-        raise TemperatureError("the deck has no single supply source Vsup")
-    return circuit
+    try:
+        return settled.with_supply(circuit, "DC {vdd}")
+    except settled.SettleError as error:
+        raise TemperatureError(str(error)) from None
 
 
 def control(celsius, analysis, name):
