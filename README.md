@@ -107,8 +107,9 @@ In that run every binding row of the specification is met, and malgap ends SIGNO
 missed is the own row slow_ramp_10ms_peak (1.3011 V at ss_cold against 1.30 V), which stands on
 signoff/pending with its figure and attempts beside the wide-metal spacing check. malgap_amp and
 malgap_core end SIGNOFF PASS. The whole of `.ci/run` (run of f912887 on a clean clone with an empty HOME)
-took 19.5 minutes on 8 cores and 148 CPU-minutes (user 146.7, sys 1.4), within the 150 that a 2-core
-machine allows.
+took 19.5 minutes on 8 cores and 148 CPU-minutes (user 146.7, sys 1.4); a second run of the same
+simulations at db8dd42 took 20.2 minutes and 153 CPU-minutes (user 151.4, sys 1.5), so the 150 that a
+2-core machine allows is not met with margin (pending, ci_cpu).
 
 ## Use
 
