@@ -558,3 +558,8 @@ taken up here; a sixth, C1, was found while cutting CI's time.
        it but raises the dips' peak above 1.30 V at tt or ss_cold; the supply lies far below the
        specification's 2.7 V, and the rows through that window are met.
      - dips_peak, dips_lowest, slow_ramp_10ms_peak, startup_slow_ramp_10ms; the 10 ms ramp's run time.
+   * - W1
+     - The wake-up rows run with no load current; 20 uA drawn while VREF rises slows wake-up.
+     - minor
+     - The datasheet and README say the wake-up figures are for no load current.
+     - wakeup_pd, wakeup_ramp and their peak and mismatch rows.
