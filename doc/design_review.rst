@@ -559,7 +559,7 @@ taken up here; a sixth, C1, was found while cutting CI's time.
        specification's 2.7 V, and the rows through that window are met.
      - dips_peak, dips_lowest, slow_ramp_10ms_peak, startup_slow_ramp_10ms; the 10 ms ramp's run time.
    * - W1
-     - The wake-up rows run with no load current; 20 uA drawn while VREF rises slows wake-up.
+     - Found later: wake-up rows run without load current; 20 uA drawn while VREF rises slows wake-up.
      - minor
-     - The datasheet and README say the wake-up figures are for no load current.
-     - wakeup_pd, wakeup_ramp and their peak and mismatch rows.
+     - Datasheet and README say the wake-up figures are for no load current.
+     - No run: benches/wake_pd.sp and wake_ramp.sp set iload=0.

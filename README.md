@@ -109,7 +109,9 @@ at ss_cold against 1.30 V), which stands on signoff/pending with its figure and 
 wide-metal spacing check. malgap_amp and malgap_core end SIGNOFF PASS. The whole of `.ci/run` (run of
 f912887 on a clean clone with an empty HOME) took 19.5 minutes on 8 cores and 148 CPU-minutes (user
 146.7, sys 1.4); a second run of the same simulations at db8dd42 took 20.2 minutes and 153 CPU-minutes
-(user 151.4, sys 1.5), so the 150 that a 2-core machine allows is not met with margin (pending, ci_cpu).
+(user 151.4, sys 1.5), and a third at 7f6ca88 took 39.4 minutes and 299 CPU-minutes (user 296.8, sys 2.6),
+every bench about twice as long, for a cause not found. So the 150 that a 2-core machine allows is not
+met (pending, ci_cpu).
 
 ## Use
 

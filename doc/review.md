@@ -33,7 +33,7 @@ over the five corners unless a corner is named.
 | M6, ramp wake-up waits near 0.9 V | wakeup_ramp, wakeup_ramp_mismatch, wakeup_ramp_ss_27c | within 20 us; the aim of 17 us for every sample is missed (notes/wake-ramp-detector-release.md) |
 | M7, slow ramps and short PD pulses | slow_ramp_10ms and pd_pulse_100ns benches; rows startup_slow_ramp_10ms, pd_pulse_100ns_* | the simulator no longer stops; see the datasheet |
 | M8, CI cost | CPU time of `.ci/run` on a clean clone; tests/test_shortening.py (every figure of the shortened benches against the old ones) | see the closing figures in the README |
-| N1, CI cost of 242 CPU-minutes | CPU time of `.ci/run` on a clean clone; tests/test_shortening.py (tests/cases/shortened_runs_2.csv) and tests/test_settled_runs.py (settled_seeded_runs.csv): every figure of the changed benches against the old ones | not met with margin: 148 CPU-minutes (user 146.7, sys 1.4, 19.5 minutes on 8 cores) in the clean-clone run of f912887 and 153 (user 151.4, sys 1.5, 20.2 minutes) at db8dd42 with the same simulations, against 242 before and 150 (pending, ci_cpu); the largest benches now tc 21, dips 19, the 10 ms ramp 15 (mostly C1) and stability 14 CPU-minutes |
+| N1, CI cost of 242 CPU-minutes | CPU time of `.ci/run` on a clean clone; tests/test_shortening.py (tests/cases/shortened_runs_2.csv) and tests/test_settled_runs.py (settled_seeded_runs.csv): every figure of the changed benches against the old ones | not met with margin: 148 CPU-minutes (user 146.7, sys 1.4, 19.5 minutes on 8 cores) in the clean-clone run of f912887 and 153 (user 151.4, sys 1.5, 20.2 minutes) at db8dd42 and 299 (user 296.8, sys 2.6, 39.4 minutes, every bench about twice as long, cause not found) at 7f6ca88, all with the same simulations, against 242 before and 150 (pending, ci_cpu); the largest benches now tc 21, dips 19, the 10 ms ramp 15 (mostly C1) and stability 14 CPU-minutes |
 | N3, ramp wake-up at ss, 2.7 V, 27 C, 20 pF | wake_ramp at the five corners, 2 and 20 pF; rows wakeup_ramp, wakeup_ramp_ss_27c, wakeup_ramp_mismatch | met in the clean-clone run of 170db3a: wakeup_ramp_ss_27c 16.12 us; wakeup_ramp at most 16.33 us (ss_cold, 20 pF); wakeup_ramp_mismatch 12.44 to 15.73 us, so the 17 us aim holds; pm_main at least 65.1 deg (ff_cold, 6 pF) |
 | N4, shunt floor and load step under mismatch | loadreg and load_step with 20 samples at ss_hot; rows shunt_floor_mismatch, shunt_floor_no_load_mismatch, load_step_*_excursion_mismatch | met in the clean-clone run of 170db3a: shunt_floor_mismatch 6.65 uA and shunt_floor_no_load_mismatch 13.23 uA (mean less 3 sigma, ss_hot); the load step under mismatch -35.27 and +35.31 mV against 36 mV; iq_every_corner 59.1 uA at ff_hot against 60 |
 | N5, small-signal operating points | stability, psrr and noise at the power-up's state, checked (malgap/settled.py); rows pm_main_mismatch, pm_local_mismatch; tests/test_settled.py | met in the clean-clone run of 170db3a: every sample gives a figure, pm_main_mismatch 72.30 to 74.51 deg and pm_local_mismatch 73.51 to 74.61 deg; see Crossings for the runs that gave none before |
